@@ -1,0 +1,26 @@
+CELLS = phase_generator level_shifter down_shifter gate_buffer_n gate_buffer_p transmission_gate
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+CONFIG = signoff/clockphase.toml
+
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist typical test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so make one first
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import anchored, flip, power, powerdown, resistance, track
+from .errors import MeasureError
+from .waveform import read
+
+
+def phases(directory, skip):
+    waveform = read(directory / "phases.txt", anchored.COLUMNS + power.COLUMNS)
+    analysis = anchored.analyse(waveform, skip)
+    return {
+        "nonoverlap_min_ns": min(analysis.nonoverlaps) * 1e9,
+        "nonoverlap_max_ns": max(analysis.nonoverlaps) * 1e9,
+        "skew_max_ps": max(analysis.skews) * 1e12,
+        "power_mw": power.mean_power(waveform, skip) * 1e3,
+    }, []
+
+
+def function(directory, skip):
+    waveform = read(directory / "function.txt", anchored.COLUMNS + track.COLUMNS)
+    analysis = anchored.analyse(waveform, skip)
+    return {
+        "track_error_max_mv": float(track.track_errors(waveform, analysis).max()) * 1e3,
+        "nonoverlap_min_ns": min(analysis.nonoverlaps) * 1e9,
+    }, []
+
+
+def ron(directory, skip):
+    waveform = read(directory / "ron.txt", resistance.COLUMNS)
+    first = resistance.on_resistance(waveform, 1)
+    second = resistance.on_resistance(waveform, 2)
+    return {"ron_max_ohm": max(first, second), "ron1_max_ohm": first, "ron2_max_ohm": second}, []
+
+
+def flip_bench(directory, skip):
+    steps = flip.read_steps(directory)
+    figures = {}
+    notes = []
+    for shifter in flip.SHIFTERS:
+        value, note = flip.flip_supply(steps, shifter)
+        figures[f"vflip_p{shifter}_v"] = value
+        if note:
+            notes.append(note)
+    return figures, notes
+
+
+def powerdown_bench(directory, skip):
+    waveform = read(directory / "powerdown.txt", powerdown.COLUMNS)
+    return {
+        "gate_off_error_pct": powerdown.gate_off_error(waveform),
+        "nonoverlap_min_ns": powerdown.nonoverlaps(waveform) * 1e9,
+    }, []
+
+
+BENCHES = {
+    "phases": phases,
+    "function": function,
+    "ron": ron,
+    "flip": flip_bench,
+    "powerdown": powerdown_bench,
+}
+
+
+def plain(value):
+    return np.format_float_positional(value + 0.0, precision=6, unique=False, fractional=False, trim="-")
+
+
+def _count(text):
+    number = int(text)
+    if number < 0:
+        raise argparse.ArgumentTypeError("must be 0 or more")
+    return number
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure",
+        description="Print the figures of one clock-phase driver bench from its wrdata output.",
+    )
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", metavar="DIR", help="folder of the bench output (default: $SIGNOFF_DIR)")
+    parser.add_argument(
+        "--skip", metavar="N", type=_count, default=1,
+        help="whole clock periods ignored after the first clk rise (default: 1)",
+    )
+    arguments = parser.parse_args(argv)
+
+    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("measure: no folder given, pass --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    # compute every figure before printing any, so that a failure leaves stdout empty
+    try:
+        figures, notes = BENCHES[arguments.bench](Path(directory), arguments.skip)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"measure {arguments.bench}: note: {note}", file=sys.stderr)
+    sys.stdout.write("".join(f"{name} = {plain(value)}\n" for name, value in figures.items()))
+    return 0

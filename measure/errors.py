@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A waveform that gives no figure."""

@@ -1,0 +1,435 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 40 -1200 0 0 {name=p1 lab=clk}
+C {devices/ipin.sym} 40 -1170 0 0 {name=p2 lab=pd}
+C {devices/ipin.sym} 40 -1140 0 0 {name=p3 lab=d1}
+C {devices/ipin.sym} 40 -1110 0 0 {name=p4 lab=d2}
+C {devices/opin.sym} 40 -1080 0 0 {name=p5 lab=drive1}
+C {devices/opin.sym} 40 -1050 0 0 {name=p6 lab=drive2}
+C {devices/iopin.sym} 40 -1020 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 40 -990 0 0 {name=p8 lab=vss}
+T {clock buffers, 1/0.15 and 2/0.15: drive both latches and the synchroniser} 200 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -900 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -900 0 0 {name=l1 lab=clk}
+C {devices/lab_pin.sym} 220 -930 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 220 -870 0 1 {name=l3 lab=clkb}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -780 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -780 0 0 {name=l4 lab=clk}
+C {devices/lab_pin.sym} 220 -810 0 1 {name=l5 lab=clkb}
+C {devices/lab_pin.sym} 220 -750 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 360 -900 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -900 0 0 {name=l7 lab=clkb}
+C {devices/lab_pin.sym} 380 -930 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 380 -870 0 1 {name=l9 lab=clk_i}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 -780 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -780 0 0 {name=l10 lab=clkb}
+C {devices/lab_pin.sym} 380 -810 0 1 {name=l11 lab=clk_i}
+C {devices/lab_pin.sym} 380 -750 0 1 {name=l12 lab=vss}
+T {pd release synchroniser, two flops on rising clk, minimum size: timing is not critical here} 600 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 -780 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -780 0 0 {name=l13 lab=clkb}
+C {devices/lab_pin.sym} 620 -810 0 1 {name=l14 lab=m0a}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l15 lab=pd}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -900 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -900 0 0 {name=l16 lab=clk_i}
+C {devices/lab_pin.sym} 620 -930 0 1 {name=l17 lab=pd}
+C {devices/lab_pin.sym} 620 -870 0 1 {name=l18 lab=m0a}
+C {sky130_fd_pr/pfet3_01v8.sym} 740 -900 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -900 0 0 {name=l19 lab=m0a}
+C {devices/lab_pin.sym} 760 -930 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 760 -870 0 1 {name=l21 lab=m0b}
+C {sky130_fd_pr/nfet3_01v8.sym} 740 -780 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -780 0 0 {name=l22 lab=m0a}
+C {devices/lab_pin.sym} 760 -810 0 1 {name=l23 lab=m0b}
+C {devices/lab_pin.sym} 760 -750 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 -900 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -900 0 0 {name=l25 lab=m0b}
+C {devices/lab_pin.sym} 900 -930 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 900 -870 0 1 {name=l27 lab=m0c}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 -780 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -780 0 0 {name=l28 lab=m0b}
+C {devices/lab_pin.sym} 900 -810 0 1 {name=l29 lab=m0c}
+C {devices/lab_pin.sym} 900 -750 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 -780 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -780 0 0 {name=l31 lab=clk_i}
+C {devices/lab_pin.sym} 1040 -810 0 1 {name=l32 lab=m0a}
+C {devices/lab_pin.sym} 1040 -750 0 1 {name=l33 lab=m0c}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 -900 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -900 0 0 {name=l34 lab=clkb}
+C {devices/lab_pin.sym} 1040 -930 0 1 {name=l35 lab=m0c}
+C {devices/lab_pin.sym} 1040 -870 0 1 {name=l36 lab=m0a}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 -780 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -780 0 0 {name=l37 lab=clk_i}
+C {devices/lab_pin.sym} 1180 -810 0 1 {name=l38 lab=s0a}
+C {devices/lab_pin.sym} 1180 -750 0 1 {name=l39 lab=m0b}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -900 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -900 0 0 {name=l40 lab=clkb}
+C {devices/lab_pin.sym} 1180 -930 0 1 {name=l41 lab=m0b}
+C {devices/lab_pin.sym} 1180 -870 0 1 {name=l42 lab=s0a}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -900 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l43 lab=s0a}
+C {devices/lab_pin.sym} 1320 -930 0 1 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=l45 lab=q1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 -780 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -780 0 0 {name=l46 lab=s0a}
+C {devices/lab_pin.sym} 1320 -810 0 1 {name=l47 lab=q1}
+C {devices/lab_pin.sym} 1320 -750 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1440 -600 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -600 0 0 {name=l49 lab=q1}
+C {devices/lab_pin.sym} 1460 -630 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 1460 -570 0 1 {name=l51 lab=s0c}
+C {sky130_fd_pr/nfet3_01v8.sym} 1440 -480 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -480 0 0 {name=l52 lab=q1}
+C {devices/lab_pin.sym} 1460 -510 0 1 {name=l53 lab=s0c}
+C {devices/lab_pin.sym} 1460 -450 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 -480 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -480 0 0 {name=l55 lab=clkb}
+C {devices/lab_pin.sym} 1320 -510 0 1 {name=l56 lab=s0a}
+C {devices/lab_pin.sym} 1320 -450 0 1 {name=l57 lab=s0c}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -600 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l58 lab=clk_i}
+C {devices/lab_pin.sym} 1320 -630 0 1 {name=l59 lab=s0c}
+C {devices/lab_pin.sym} 1320 -570 0 1 {name=l60 lab=s0a}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -780 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -780 0 0 {name=l61 lab=clkb}
+C {devices/lab_pin.sym} 1520 -810 0 1 {name=l62 lab=m1a}
+C {devices/lab_pin.sym} 1520 -750 0 1 {name=l63 lab=q1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -900 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -900 0 0 {name=l64 lab=clk_i}
+C {devices/lab_pin.sym} 1520 -930 0 1 {name=l65 lab=q1}
+C {devices/lab_pin.sym} 1520 -870 0 1 {name=l66 lab=m1a}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 -900 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -900 0 0 {name=l67 lab=m1a}
+C {devices/lab_pin.sym} 1660 -930 0 1 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 1660 -870 0 1 {name=l69 lab=m1b}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 -780 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -780 0 0 {name=l70 lab=m1a}
+C {devices/lab_pin.sym} 1660 -810 0 1 {name=l71 lab=m1b}
+C {devices/lab_pin.sym} 1660 -750 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 -900 0 0 {name=M25 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -900 0 0 {name=l73 lab=m1b}
+C {devices/lab_pin.sym} 1800 -930 0 1 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 1800 -870 0 1 {name=l75 lab=m1c}
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 -780 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -780 0 0 {name=l76 lab=m1b}
+C {devices/lab_pin.sym} 1800 -810 0 1 {name=l77 lab=m1c}
+C {devices/lab_pin.sym} 1800 -750 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1920 -780 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -780 0 0 {name=l79 lab=clk_i}
+C {devices/lab_pin.sym} 1940 -810 0 1 {name=l80 lab=m1a}
+C {devices/lab_pin.sym} 1940 -750 0 1 {name=l81 lab=m1c}
+C {sky130_fd_pr/pfet3_01v8.sym} 1920 -900 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -900 0 0 {name=l82 lab=clkb}
+C {devices/lab_pin.sym} 1940 -930 0 1 {name=l83 lab=m1c}
+C {devices/lab_pin.sym} 1940 -870 0 1 {name=l84 lab=m1a}
+C {sky130_fd_pr/nfet3_01v8.sym} 2060 -780 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -780 0 0 {name=l85 lab=clk_i}
+C {devices/lab_pin.sym} 2080 -810 0 1 {name=l86 lab=s1a}
+C {devices/lab_pin.sym} 2080 -750 0 1 {name=l87 lab=m1b}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 -900 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -900 0 0 {name=l88 lab=clkb}
+C {devices/lab_pin.sym} 2080 -930 0 1 {name=l89 lab=m1b}
+C {devices/lab_pin.sym} 2080 -870 0 1 {name=l90 lab=s1a}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -900 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -900 0 0 {name=l91 lab=s1a}
+C {devices/lab_pin.sym} 2220 -930 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 2220 -870 0 1 {name=l93 lab=q2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -780 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -780 0 0 {name=l94 lab=s1a}
+C {devices/lab_pin.sym} 2220 -810 0 1 {name=l95 lab=q2}
+C {devices/lab_pin.sym} 2220 -750 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2340 -600 0 0 {name=M33 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -600 0 0 {name=l97 lab=q2}
+C {devices/lab_pin.sym} 2360 -630 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 2360 -570 0 1 {name=l99 lab=s1c}
+C {sky130_fd_pr/nfet3_01v8.sym} 2340 -480 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -480 0 0 {name=l100 lab=q2}
+C {devices/lab_pin.sym} 2360 -510 0 1 {name=l101 lab=s1c}
+C {devices/lab_pin.sym} 2360 -450 0 1 {name=l102 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -480 0 0 {name=M35 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -480 0 0 {name=l103 lab=clkb}
+C {devices/lab_pin.sym} 2220 -510 0 1 {name=l104 lab=s1a}
+C {devices/lab_pin.sym} 2220 -450 0 1 {name=l105 lab=s1c}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -600 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -600 0 0 {name=l106 lab=clk_i}
+C {devices/lab_pin.sym} 2220 -630 0 1 {name=l107 lab=s1c}
+C {devices/lab_pin.sym} 2220 -570 0 1 {name=l108 lab=s1a}
+T {asserted at once, released after two rising clk edges, so request 1 sets first} 2500 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -900 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -900 0 0 {name=l109 lab=pd}
+C {devices/lab_pin.sym} 2520 -930 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 2520 -870 0 1 {name=l111 lab=en_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -800 0 0 {name=M38 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -800 0 0 {name=l112 lab=q2}
+C {devices/lab_pin.sym} 2520 -830 0 1 {name=l113 lab=en_p}
+C {devices/lab_pin.sym} 2520 -770 0 1 {name=l114 lab=en}
+C {sky130_fd_pr/nfet3_01v8.sym} 2500 -680 0 0 {name=M39 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -680 0 0 {name=l115 lab=pd}
+C {devices/lab_pin.sym} 2520 -710 0 1 {name=l116 lab=en}
+C {devices/lab_pin.sym} 2520 -650 0 1 {name=l117 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2640 -680 0 0 {name=M40 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -680 0 0 {name=l118 lab=q2}
+C {devices/lab_pin.sym} 2660 -710 0 1 {name=l119 lab=en}
+C {devices/lab_pin.sym} 2660 -650 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 -900 0 0 {name=M41 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -900 0 0 {name=l121 lab=en}
+C {devices/lab_pin.sym} 2820 -930 0 1 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 2820 -870 0 1 {name=l123 lab=pd_hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 -780 0 0 {name=M42 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -780 0 0 {name=l124 lab=en}
+C {devices/lab_pin.sym} 2820 -810 0 1 {name=l125 lab=pd_hold}
+C {devices/lab_pin.sym} 2820 -750 0 1 {name=l126 lab=vss}
+T {request 1: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l127 lab=d1}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l129 lab=high1}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -180 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -180 0 0 {name=l130 lab=d1}
+C {devices/lab_pin.sym} 220 -210 0 1 {name=l131 lab=high1}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l133 lab=d2}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l135 lab=set1}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 -300 0 0 {name=M46 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l136 lab=c2}
+C {devices/lab_pin.sym} 560 -330 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 560 -270 0 1 {name=l138 lab=set1}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 -300 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -300 0 0 {name=l139 lab=en}
+C {devices/lab_pin.sym} 700 -330 0 1 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l141 lab=set1}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 -300 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -300 0 0 {name=l142 lab=clk_i}
+C {devices/lab_pin.sym} 840 -330 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 840 -270 0 1 {name=l144 lab=set1}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -180 0 0 {name=M49 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l145 lab=d2}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l146 lab=set1}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l147 lab=set1_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -80 0 0 {name=M50 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -80 0 0 {name=l148 lab=c2}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l149 lab=set1_n_0}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l150 lab=set1_n_1}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 20 0 0 {name=M51 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 20 0 0 {name=l151 lab=en}
+C {devices/lab_pin.sym} 420 -10 0 1 {name=l152 lab=set1_n_1}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l153 lab=set1_n_2}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 120 0 0 {name=M52 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l154 lab=clk_i}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l155 lab=set1_n_2}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l156 lab=vss}
+T {nand4, 1/0.15 stack: the loop input d sits next to the output} 400 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -300 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l157 lab=pd_hold}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=l159 lab=reset1_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -200 0 0 {name=M54 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l160 lab=clkb}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l161 lab=reset1_p}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l162 lab=reset1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1240 -200 0 0 {name=M55 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l163 lab=high1}
+C {devices/lab_pin.sym} 1260 -230 0 1 {name=l164 lab=reset1_p}
+C {devices/lab_pin.sym} 1260 -170 0 1 {name=l165 lab=reset1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -80 0 0 {name=M56 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -80 0 0 {name=l166 lab=clkb}
+C {devices/lab_pin.sym} 1120 -110 0 1 {name=l167 lab=reset1}
+C {devices/lab_pin.sym} 1120 -50 0 1 {name=l168 lab=reset1_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 20 0 0 {name=M57 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 20 0 0 {name=l169 lab=high1}
+C {devices/lab_pin.sym} 1120 -10 0 1 {name=l170 lab=reset1_n}
+C {devices/lab_pin.sym} 1120 50 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 -80 0 0 {name=M58 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=l172 lab=pd_hold}
+C {devices/lab_pin.sym} 1260 -110 0 1 {name=l173 lab=reset1}
+C {devices/lab_pin.sym} 1260 -50 0 1 {name=l174 lab=vss}
+T {aoi21: pd clears the request over its hold and its clock} 1100 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=M59 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l175 lab=set1}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l177 lab=r1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 -300 0 0 {name=M60 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l178 lab=hold1}
+C {devices/lab_pin.sym} 1660 -330 0 1 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 1660 -270 0 1 {name=l180 lab=r1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -180 0 0 {name=M61 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -180 0 0 {name=l181 lab=set1}
+C {devices/lab_pin.sym} 1520 -210 0 1 {name=l182 lab=r1}
+C {devices/lab_pin.sym} 1520 -150 0 1 {name=l183 lab=r1_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -80 0 0 {name=M62 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -80 0 0 {name=l184 lab=hold1}
+C {devices/lab_pin.sym} 1520 -110 0 1 {name=l185 lab=r1_n_0}
+C {devices/lab_pin.sym} 1520 -50 0 1 {name=l186 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 -300 0 0 {name=M63 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l187 lab=reset1}
+C {devices/lab_pin.sym} 1820 -330 0 1 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 1820 -270 0 1 {name=l189 lab=hold1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1940 -300 0 0 {name=M64 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -300 0 0 {name=l190 lab=r1}
+C {devices/lab_pin.sym} 1960 -330 0 1 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 1960 -270 0 1 {name=l192 lab=hold1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 -180 0 0 {name=M65 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -180 0 0 {name=l193 lab=reset1}
+C {devices/lab_pin.sym} 1820 -210 0 1 {name=l194 lab=hold1}
+C {devices/lab_pin.sym} 1820 -150 0 1 {name=l195 lab=hold1_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 -80 0 0 {name=M66 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -80 0 0 {name=l196 lab=r1}
+C {devices/lab_pin.sym} 1820 -110 0 1 {name=l197 lab=hold1_n_0}
+C {devices/lab_pin.sym} 1820 -50 0 1 {name=l198 lab=vss}
+T {nand latch, 1/0.15: holds the request until its own gate is seen high} 1500 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -300 0 0 {name=M67 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l199 lab=r1}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=l201 lab=c1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -180 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l202 lab=r1}
+C {devices/lab_pin.sym} 2220 -210 0 1 {name=l203 lab=c1}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2360 -300 0 0 {name=M69 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 -300 0 0 {name=l205 lab=c1}
+C {devices/lab_pin.sym} 2380 -330 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 2380 -270 0 1 {name=l207 lab=e1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 -180 0 0 {name=M70 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 -180 0 0 {name=l208 lab=c1}
+C {devices/lab_pin.sym} 2380 -210 0 1 {name=l209 lab=e1}
+C {devices/lab_pin.sym} 2380 -150 0 1 {name=l210 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2520 -300 0 0 {name=M71 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -300 0 0 {name=l211 lab=e1}
+C {devices/lab_pin.sym} 2540 -330 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 2540 -270 0 1 {name=l213 lab=drive1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2520 -180 0 0 {name=M72 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -180 0 0 {name=l214 lab=e1}
+C {devices/lab_pin.sym} 2540 -210 0 1 {name=l215 lab=drive1}
+C {devices/lab_pin.sym} 2540 -150 0 1 {name=l216 lab=vss}
+T {delay chain tapered 1, 2, 4: the last stage drives two shifter inputs} 2200 -80 0 0 0.2 0.2 {}
+T {request 2: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 600 0 0 {name=M73 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l217 lab=d2}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l219 lab=high2}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 720 0 0 {name=M74 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l220 lab=d2}
+C {devices/lab_pin.sym} 220 690 0 1 {name=l221 lab=high2}
+C {devices/lab_pin.sym} 220 750 0 1 {name=l222 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=M75 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l223 lab=d1}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l225 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 600 0 0 {name=M76 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l226 lab=c1}
+C {devices/lab_pin.sym} 560 570 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 560 630 0 1 {name=l228 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 600 0 0 {name=M77 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l229 lab=en}
+C {devices/lab_pin.sym} 700 570 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 700 630 0 1 {name=l231 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 600 0 0 {name=M78 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l232 lab=clkb}
+C {devices/lab_pin.sym} 840 570 0 1 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 840 630 0 1 {name=l234 lab=set2}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 720 0 0 {name=M79 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 720 0 0 {name=l235 lab=d1}
+C {devices/lab_pin.sym} 420 690 0 1 {name=l236 lab=set2}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l237 lab=set2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 820 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 820 0 0 {name=l238 lab=c1}
+C {devices/lab_pin.sym} 420 790 0 1 {name=l239 lab=set2_n_0}
+C {devices/lab_pin.sym} 420 850 0 1 {name=l240 lab=set2_n_1}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 920 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 920 0 0 {name=l241 lab=en}
+C {devices/lab_pin.sym} 420 890 0 1 {name=l242 lab=set2_n_1}
+C {devices/lab_pin.sym} 420 950 0 1 {name=l243 lab=set2_n_2}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 1020 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1020 0 0 {name=l244 lab=clkb}
+C {devices/lab_pin.sym} 420 990 0 1 {name=l245 lab=set2_n_2}
+C {devices/lab_pin.sym} 420 1050 0 1 {name=l246 lab=vss}
+T {nand4, 1/0.15 stack: the loop input d sits next to the output} 400 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 600 0 0 {name=M83 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l247 lab=pd_hold}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l249 lab=reset2_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 700 0 0 {name=M84 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l250 lab=clk_i}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l251 lab=reset2_p}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l252 lab=reset2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1240 700 0 0 {name=M85 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l253 lab=high2}
+C {devices/lab_pin.sym} 1260 670 0 1 {name=l254 lab=reset2_p}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l255 lab=reset2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 820 0 0 {name=M86 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 820 0 0 {name=l256 lab=clk_i}
+C {devices/lab_pin.sym} 1120 790 0 1 {name=l257 lab=reset2}
+C {devices/lab_pin.sym} 1120 850 0 1 {name=l258 lab=reset2_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 920 0 0 {name=M87 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 920 0 0 {name=l259 lab=high2}
+C {devices/lab_pin.sym} 1120 890 0 1 {name=l260 lab=reset2_n}
+C {devices/lab_pin.sym} 1120 950 0 1 {name=l261 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 820 0 0 {name=M88 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 820 0 0 {name=l262 lab=pd_hold}
+C {devices/lab_pin.sym} 1260 790 0 1 {name=l263 lab=reset2}
+C {devices/lab_pin.sym} 1260 850 0 1 {name=l264 lab=vss}
+T {aoi21: pd clears the request over its hold and its clock} 1100 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 600 0 0 {name=M89 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l265 lab=set2}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l266 lab=vdd}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l267 lab=r2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=M90 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l268 lab=hold2}
+C {devices/lab_pin.sym} 1660 570 0 1 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 1660 630 0 1 {name=l270 lab=r2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 720 0 0 {name=M91 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l271 lab=set2}
+C {devices/lab_pin.sym} 1520 690 0 1 {name=l272 lab=r2}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l273 lab=r2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 820 0 0 {name=M92 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 820 0 0 {name=l274 lab=hold2}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l275 lab=r2_n_0}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=l276 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 600 0 0 {name=M93 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l277 lab=reset2}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l278 lab=vdd}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l279 lab=hold2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1940 600 0 0 {name=M94 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l280 lab=r2}
+C {devices/lab_pin.sym} 1960 570 0 1 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 1960 630 0 1 {name=l282 lab=hold2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 720 0 0 {name=M95 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 720 0 0 {name=l283 lab=reset2}
+C {devices/lab_pin.sym} 1820 690 0 1 {name=l284 lab=hold2}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l285 lab=hold2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 820 0 0 {name=M96 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 820 0 0 {name=l286 lab=r2}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l287 lab=hold2_n_0}
+C {devices/lab_pin.sym} 1820 850 0 1 {name=l288 lab=vss}
+T {nand latch, 1/0.15: holds the request until its own gate is seen high} 1500 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M97 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l289 lab=r2}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l290 lab=vdd}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l291 lab=c2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M98 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l292 lab=r2}
+C {devices/lab_pin.sym} 2220 690 0 1 {name=l293 lab=c2}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l294 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2360 600 0 0 {name=M99 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 600 0 0 {name=l295 lab=c2}
+C {devices/lab_pin.sym} 2380 570 0 1 {name=l296 lab=vdd}
+C {devices/lab_pin.sym} 2380 630 0 1 {name=l297 lab=e2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 720 0 0 {name=M100 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 720 0 0 {name=l298 lab=c2}
+C {devices/lab_pin.sym} 2380 690 0 1 {name=l299 lab=e2}
+C {devices/lab_pin.sym} 2380 750 0 1 {name=l300 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2520 600 0 0 {name=M101 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 600 0 0 {name=l301 lab=e2}
+C {devices/lab_pin.sym} 2540 570 0 1 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 2540 630 0 1 {name=l303 lab=drive2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2520 720 0 0 {name=M102 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 720 0 0 {name=l304 lab=e2}
+C {devices/lab_pin.sym} 2540 690 0 1 {name=l305 lab=drive2}
+C {devices/lab_pin.sym} 2540 750 0 1 {name=l306 lab=vss}
+T {delay chain tapered 1, 2, 4: the last stage drives two shifter inputs} 2200 820 0 0 0.2 0.2 {}
