@@ -291,145 +291,163 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2200 -180 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 2180 -180 0 0 {name=l202 lab=r1}
 C {devices/lab_pin.sym} 2220 -210 0 1 {name=l203 lab=c1}
 C {devices/lab_pin.sym} 2220 -150 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2360 -300 0 0 {name=M69 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 -300 0 0 {name=l205 lab=c1}
-C {devices/lab_pin.sym} 2380 -330 0 1 {name=l206 lab=vdd}
-C {devices/lab_pin.sym} 2380 -270 0 1 {name=l207 lab=e1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -180 0 0 {name=M70 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 -180 0 0 {name=l208 lab=c1}
-C {devices/lab_pin.sym} 2380 -210 0 1 {name=l209 lab=e1}
-C {devices/lab_pin.sym} 2380 -150 0 1 {name=l210 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2520 -300 0 0 {name=M71 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -300 0 0 {name=l211 lab=e1}
-C {devices/lab_pin.sym} 2540 -330 0 1 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 2540 -270 0 1 {name=l213 lab=drive1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2520 -180 0 0 {name=M72 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -180 0 0 {name=l214 lab=e1}
-C {devices/lab_pin.sym} 2540 -210 0 1 {name=l215 lab=drive1}
-C {devices/lab_pin.sym} 2540 -150 0 1 {name=l216 lab=vss}
-T {delay chain tapered 1, 2, 4: the last stage drives two shifter inputs} 2200 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2360 -240 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2360 -270 0 1 {name=l205 lab=c1}
+C {devices/lab_pin.sym} 2360 -210 0 1 {name=l206 lab=c1_delayed}
+C {devices/lab_pin.sym} 2340 -240 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2460 -120 0 0 {name=M69 W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 -120 0 0 {name=l208 lab=c1_delayed}
+C {devices/lab_pin.sym} 2480 -150 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 2480 -90 0 1 {name=l210 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2600 -300 0 0 {name=M70 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l211 lab=c1_delayed}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l213 lab=e1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2600 -180 0 0 {name=M71 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -180 0 0 {name=l214 lab=c1_delayed}
+C {devices/lab_pin.sym} 2620 -210 0 1 {name=l215 lab=e1}
+C {devices/lab_pin.sym} 2620 -150 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2760 -300 0 0 {name=M72 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -300 0 0 {name=l217 lab=e1}
+C {devices/lab_pin.sym} 2780 -330 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 2780 -270 0 1 {name=l219 lab=drive1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 -180 0 0 {name=M73 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -180 0 0 {name=l220 lab=e1}
+C {devices/lab_pin.sym} 2780 -210 0 1 {name=l221 lab=drive1}
+C {devices/lab_pin.sym} 2780 -150 0 1 {name=l222 lab=vss}
+T {20 kohm of high poly into a 2/2 mos capacitor: 0.75 ns that spreads less over corners than gate delay} 2200 -40 0 0 0.2 0.2 {}
+T {stages of 1, 2 and 4 um: the last drives two shifter inputs} 2200 -10 0 0 0.2 0.2 {}
 T {request 2: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 600 0 0 {name=M73 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l217 lab=d2}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l219 lab=high2}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 720 0 0 {name=M74 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 720 0 0 {name=l220 lab=d2}
-C {devices/lab_pin.sym} 220 690 0 1 {name=l221 lab=high2}
-C {devices/lab_pin.sym} 220 750 0 1 {name=l222 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=M75 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l223 lab=d1}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l224 lab=vdd}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l225 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 540 600 0 0 {name=M76 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l226 lab=c1}
-C {devices/lab_pin.sym} 560 570 0 1 {name=l227 lab=vdd}
-C {devices/lab_pin.sym} 560 630 0 1 {name=l228 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 600 0 0 {name=M77 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l229 lab=en}
-C {devices/lab_pin.sym} 700 570 0 1 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 700 630 0 1 {name=l231 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 820 600 0 0 {name=M78 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 600 0 0 {name=l232 lab=clkb}
-C {devices/lab_pin.sym} 840 570 0 1 {name=l233 lab=vdd}
-C {devices/lab_pin.sym} 840 630 0 1 {name=l234 lab=set2}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 720 0 0 {name=M79 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l235 lab=d1}
-C {devices/lab_pin.sym} 420 690 0 1 {name=l236 lab=set2}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l237 lab=set2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 820 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 820 0 0 {name=l238 lab=c1}
-C {devices/lab_pin.sym} 420 790 0 1 {name=l239 lab=set2_n_0}
-C {devices/lab_pin.sym} 420 850 0 1 {name=l240 lab=set2_n_1}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 920 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 920 0 0 {name=l241 lab=en}
-C {devices/lab_pin.sym} 420 890 0 1 {name=l242 lab=set2_n_1}
-C {devices/lab_pin.sym} 420 950 0 1 {name=l243 lab=set2_n_2}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 1020 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1020 0 0 {name=l244 lab=clkb}
-C {devices/lab_pin.sym} 420 990 0 1 {name=l245 lab=set2_n_2}
-C {devices/lab_pin.sym} 420 1050 0 1 {name=l246 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 600 0 0 {name=M74 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l223 lab=d2}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l225 lab=high2}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 720 0 0 {name=M75 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l226 lab=d2}
+C {devices/lab_pin.sym} 220 690 0 1 {name=l227 lab=high2}
+C {devices/lab_pin.sym} 220 750 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=M76 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l229 lab=d1}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l231 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 600 0 0 {name=M77 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l232 lab=c1}
+C {devices/lab_pin.sym} 560 570 0 1 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 560 630 0 1 {name=l234 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 600 0 0 {name=M78 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l235 lab=en}
+C {devices/lab_pin.sym} 700 570 0 1 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 700 630 0 1 {name=l237 lab=set2}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 600 0 0 {name=M79 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l238 lab=clkb}
+C {devices/lab_pin.sym} 840 570 0 1 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 840 630 0 1 {name=l240 lab=set2}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 720 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 720 0 0 {name=l241 lab=d1}
+C {devices/lab_pin.sym} 420 690 0 1 {name=l242 lab=set2}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l243 lab=set2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 820 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 820 0 0 {name=l244 lab=c1}
+C {devices/lab_pin.sym} 420 790 0 1 {name=l245 lab=set2_n_0}
+C {devices/lab_pin.sym} 420 850 0 1 {name=l246 lab=set2_n_1}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 920 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 920 0 0 {name=l247 lab=en}
+C {devices/lab_pin.sym} 420 890 0 1 {name=l248 lab=set2_n_1}
+C {devices/lab_pin.sym} 420 950 0 1 {name=l249 lab=set2_n_2}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 1020 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1020 0 0 {name=l250 lab=clkb}
+C {devices/lab_pin.sym} 420 990 0 1 {name=l251 lab=set2_n_2}
+C {devices/lab_pin.sym} 420 1050 0 1 {name=l252 lab=vss}
 T {nand4, 1/0.15 stack: the loop input d sits next to the output} 400 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 600 0 0 {name=M83 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l247 lab=pd_hold}
-C {devices/lab_pin.sym} 1120 570 0 1 {name=l248 lab=vdd}
-C {devices/lab_pin.sym} 1120 630 0 1 {name=l249 lab=reset2_p}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 700 0 0 {name=M84 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 700 0 0 {name=l250 lab=clk_i}
-C {devices/lab_pin.sym} 1120 670 0 1 {name=l251 lab=reset2_p}
-C {devices/lab_pin.sym} 1120 730 0 1 {name=l252 lab=reset2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1240 700 0 0 {name=M85 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 700 0 0 {name=l253 lab=high2}
-C {devices/lab_pin.sym} 1260 670 0 1 {name=l254 lab=reset2_p}
-C {devices/lab_pin.sym} 1260 730 0 1 {name=l255 lab=reset2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 820 0 0 {name=M86 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 820 0 0 {name=l256 lab=clk_i}
-C {devices/lab_pin.sym} 1120 790 0 1 {name=l257 lab=reset2}
-C {devices/lab_pin.sym} 1120 850 0 1 {name=l258 lab=reset2_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 920 0 0 {name=M87 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 920 0 0 {name=l259 lab=high2}
-C {devices/lab_pin.sym} 1120 890 0 1 {name=l260 lab=reset2_n}
-C {devices/lab_pin.sym} 1120 950 0 1 {name=l261 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1240 820 0 0 {name=M88 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 820 0 0 {name=l262 lab=pd_hold}
-C {devices/lab_pin.sym} 1260 790 0 1 {name=l263 lab=reset2}
-C {devices/lab_pin.sym} 1260 850 0 1 {name=l264 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 600 0 0 {name=M84 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l253 lab=pd_hold}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l254 lab=vdd}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l255 lab=reset2_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 700 0 0 {name=M85 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l256 lab=clk_i}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l257 lab=reset2_p}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l258 lab=reset2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1240 700 0 0 {name=M86 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l259 lab=high2}
+C {devices/lab_pin.sym} 1260 670 0 1 {name=l260 lab=reset2_p}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l261 lab=reset2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 820 0 0 {name=M87 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 820 0 0 {name=l262 lab=clk_i}
+C {devices/lab_pin.sym} 1120 790 0 1 {name=l263 lab=reset2}
+C {devices/lab_pin.sym} 1120 850 0 1 {name=l264 lab=reset2_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 920 0 0 {name=M88 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 920 0 0 {name=l265 lab=high2}
+C {devices/lab_pin.sym} 1120 890 0 1 {name=l266 lab=reset2_n}
+C {devices/lab_pin.sym} 1120 950 0 1 {name=l267 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 820 0 0 {name=M89 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 820 0 0 {name=l268 lab=pd_hold}
+C {devices/lab_pin.sym} 1260 790 0 1 {name=l269 lab=reset2}
+C {devices/lab_pin.sym} 1260 850 0 1 {name=l270 lab=vss}
 T {aoi21: pd clears the request over its hold and its clock} 1100 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 600 0 0 {name=M89 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l265 lab=set2}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l266 lab=vdd}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l267 lab=r2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=M90 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l268 lab=hold2}
-C {devices/lab_pin.sym} 1660 570 0 1 {name=l269 lab=vdd}
-C {devices/lab_pin.sym} 1660 630 0 1 {name=l270 lab=r2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 720 0 0 {name=M91 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l271 lab=set2}
-C {devices/lab_pin.sym} 1520 690 0 1 {name=l272 lab=r2}
-C {devices/lab_pin.sym} 1520 750 0 1 {name=l273 lab=r2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 820 0 0 {name=M92 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 820 0 0 {name=l274 lab=hold2}
-C {devices/lab_pin.sym} 1520 790 0 1 {name=l275 lab=r2_n_0}
-C {devices/lab_pin.sym} 1520 850 0 1 {name=l276 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1800 600 0 0 {name=M93 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l277 lab=reset2}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l278 lab=vdd}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l279 lab=hold2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1940 600 0 0 {name=M94 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 600 0 0 {name=l280 lab=r2}
-C {devices/lab_pin.sym} 1960 570 0 1 {name=l281 lab=vdd}
-C {devices/lab_pin.sym} 1960 630 0 1 {name=l282 lab=hold2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 720 0 0 {name=M95 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 720 0 0 {name=l283 lab=reset2}
-C {devices/lab_pin.sym} 1820 690 0 1 {name=l284 lab=hold2}
-C {devices/lab_pin.sym} 1820 750 0 1 {name=l285 lab=hold2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 820 0 0 {name=M96 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 820 0 0 {name=l286 lab=r2}
-C {devices/lab_pin.sym} 1820 790 0 1 {name=l287 lab=hold2_n_0}
-C {devices/lab_pin.sym} 1820 850 0 1 {name=l288 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 600 0 0 {name=M90 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l271 lab=set2}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l273 lab=r2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=M91 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l274 lab=hold2}
+C {devices/lab_pin.sym} 1660 570 0 1 {name=l275 lab=vdd}
+C {devices/lab_pin.sym} 1660 630 0 1 {name=l276 lab=r2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 720 0 0 {name=M92 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l277 lab=set2}
+C {devices/lab_pin.sym} 1520 690 0 1 {name=l278 lab=r2}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l279 lab=r2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 820 0 0 {name=M93 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 820 0 0 {name=l280 lab=hold2}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l281 lab=r2_n_0}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=l282 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 600 0 0 {name=M94 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l283 lab=reset2}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l284 lab=vdd}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l285 lab=hold2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1940 600 0 0 {name=M95 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l286 lab=r2}
+C {devices/lab_pin.sym} 1960 570 0 1 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 1960 630 0 1 {name=l288 lab=hold2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 720 0 0 {name=M96 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 720 0 0 {name=l289 lab=reset2}
+C {devices/lab_pin.sym} 1820 690 0 1 {name=l290 lab=hold2}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l291 lab=hold2_n_0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 820 0 0 {name=M97 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 820 0 0 {name=l292 lab=r2}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l293 lab=hold2_n_0}
+C {devices/lab_pin.sym} 1820 850 0 1 {name=l294 lab=vss}
 T {nand latch, 1/0.15: holds the request until its own gate is seen high} 1500 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M97 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l289 lab=r2}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l290 lab=vdd}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l291 lab=c2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M98 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 720 0 0 {name=l292 lab=r2}
-C {devices/lab_pin.sym} 2220 690 0 1 {name=l293 lab=c2}
-C {devices/lab_pin.sym} 2220 750 0 1 {name=l294 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2360 600 0 0 {name=M99 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 600 0 0 {name=l295 lab=c2}
-C {devices/lab_pin.sym} 2380 570 0 1 {name=l296 lab=vdd}
-C {devices/lab_pin.sym} 2380 630 0 1 {name=l297 lab=e2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 720 0 0 {name=M100 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 720 0 0 {name=l298 lab=c2}
-C {devices/lab_pin.sym} 2380 690 0 1 {name=l299 lab=e2}
-C {devices/lab_pin.sym} 2380 750 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2520 600 0 0 {name=M101 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 600 0 0 {name=l301 lab=e2}
-C {devices/lab_pin.sym} 2540 570 0 1 {name=l302 lab=vdd}
-C {devices/lab_pin.sym} 2540 630 0 1 {name=l303 lab=drive2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2520 720 0 0 {name=M102 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 720 0 0 {name=l304 lab=e2}
-C {devices/lab_pin.sym} 2540 690 0 1 {name=l305 lab=drive2}
-C {devices/lab_pin.sym} 2540 750 0 1 {name=l306 lab=vss}
-T {delay chain tapered 1, 2, 4: the last stage drives two shifter inputs} 2200 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M98 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l295 lab=r2}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l296 lab=vdd}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l297 lab=c2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M99 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l298 lab=r2}
+C {devices/lab_pin.sym} 2220 690 0 1 {name=l299 lab=c2}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l300 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2360 660 0 0 {name=R2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2360 630 0 1 {name=l301 lab=c2}
+C {devices/lab_pin.sym} 2360 690 0 1 {name=l302 lab=c2_delayed}
+C {devices/lab_pin.sym} 2340 660 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2460 780 0 0 {name=M100 W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 780 0 0 {name=l304 lab=c2_delayed}
+C {devices/lab_pin.sym} 2480 750 0 1 {name=l305 lab=vss}
+C {devices/lab_pin.sym} 2480 810 0 1 {name=l306 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2600 600 0 0 {name=M101 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 600 0 0 {name=l307 lab=c2_delayed}
+C {devices/lab_pin.sym} 2620 570 0 1 {name=l308 lab=vdd}
+C {devices/lab_pin.sym} 2620 630 0 1 {name=l309 lab=e2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2600 720 0 0 {name=M102 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 720 0 0 {name=l310 lab=c2_delayed}
+C {devices/lab_pin.sym} 2620 690 0 1 {name=l311 lab=e2}
+C {devices/lab_pin.sym} 2620 750 0 1 {name=l312 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2760 600 0 0 {name=M103 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 600 0 0 {name=l313 lab=e2}
+C {devices/lab_pin.sym} 2780 570 0 1 {name=l314 lab=vdd}
+C {devices/lab_pin.sym} 2780 630 0 1 {name=l315 lab=drive2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 720 0 0 {name=M104 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 720 0 0 {name=l316 lab=e2}
+C {devices/lab_pin.sym} 2780 690 0 1 {name=l317 lab=drive2}
+C {devices/lab_pin.sym} 2780 750 0 1 {name=l318 lab=vss}
+T {20 kohm of high poly into a 2/2 mos capacitor: 0.75 ns that spreads less over corners than gate delay} 2200 860 0 0 0.2 0.2 {}
+T {stages of 1, 2 and 4 um: the last drives two shifter inputs} 2200 890 0 0 0.2 0.2 {}

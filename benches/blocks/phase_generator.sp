@@ -32,10 +32,16 @@ xsense2 g2n d2 vdd 0 down_shifter
 
 .control
 run
-meas tran start_ns when v(drive1)=0.9 fall=1
-meas tran release_ns trig v(d2) val=0.9 rise=3 targ v(drive1) val=0.9 fall=3
-meas tran handover_ns trig v(g2n) val=1.65 fall=3 targ v(g1n) val=1.65 rise=3
-meas tran clock_to_drive_ns trig v(clk) val=0.9 fall=4 targ v(drive1) val=0.9 rise=3
-meas tran low_ns trig v(g1n) val=1.65 fall=3 targ v(g2n) val=1.65 rise=3
+meas tran start when v(drive1)=0.9 fall=1
+meas tran release trig v(d2) val=0.9 rise=3 targ v(drive1) val=0.9 fall=3
+meas tran handover_rising trig v(g2n) val=1.65 fall=3 targ v(g1n) val=1.65 rise=3
+meas tran handover_falling trig v(g1n) val=1.65 fall=3 targ v(g2n) val=1.65 rise=3
+meas tran clock_to_drive trig v(clk) val=0.9 fall=4 targ v(drive1) val=0.9 rise=3
+let start_ns = start * 1e9
+let release_ps = release * 1e12
+let handover_rising_ps = handover_rising * 1e12
+let handover_falling_ps = handover_falling * 1e12
+let clock_to_drive_ps = clock_to_drive * 1e12
+print start_ns release_ps handover_rising_ps handover_falling_ps clock_to_drive_ps
 .endc
 .end
