@@ -33,10 +33,11 @@ xsense2 g2n d2 vdd 0 down_shifter
 .control
 run
 meas tran start when v(drive1)=0.9 fall=1
-meas tran release trig v(d2) val=0.9 rise=3 targ v(drive1) val=0.9 fall=3
-meas tran handover_rising trig v(g2n) val=1.65 fall=3 targ v(g1n) val=1.65 rise=3
-meas tran handover_falling trig v(g1n) val=1.65 fall=3 targ v(g2n) val=1.65 rise=3
-meas tran clock_to_drive trig v(clk) val=0.9 fall=4 targ v(drive1) val=0.9 rise=3
+* the rest are taken once the loop runs, after the third rising clock edge
+meas tran release trig v(d2) val=0.9 rise=1 td=80n targ v(drive1) val=0.9 fall=1 td=80n
+meas tran handover_rising trig v(g2n) val=1.65 fall=1 td=80n targ v(g1n) val=1.65 rise=1 td=80n
+meas tran handover_falling trig v(g1n) val=1.65 fall=1 td=80n targ v(g2n) val=1.65 rise=1 td=80n
+meas tran clock_to_drive trig v(clk) val=0.9 fall=1 td=80n targ v(drive1) val=0.9 rise=1 td=80n
 let start_ns = start * 1e9
 let release_ps = release * 1e12
 let handover_rising_ps = handover_rising * 1e12
