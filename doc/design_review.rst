@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed twice before design work began, by readers who had only the specification
+and the plan and who worked concrete cases by hand. Each finding below names the case that fails,
+its severity, the change made to the design or its benches, and the run or test that covers it.
+The status column gives the state of the circuit as it stands, with the run that showed it.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - O1
+     - The two shifters of a phase take opposite input polarities, so one switch gate follows the
+       latch's fast falling node and the other its current-limited rising node. Skew is about
+       0.5 ns at tt with opposite signs on the two edges.
+     - serious
+     - Both shifters of a phase take the same input (drive1 or drive2). The NMOS-gate buffer has
+       three stages and the PMOS-gate buffer two, so both gates take each edge from the same node.
+     - phases, skew_max_ps at every corner. Met: at most 147 ps, at ss_hot (signoff run of commit 48ed016).
+   * - O2
+     - Track error read at 90 % of the opening gate swings from a few mV to 30 mV with tens of
+       picoseconds of skew, because channel charge decides the reading.
+     - serious
+     - Track error is read when the first phase-1 gate has moved 5 % of vdda from its on level,
+       on a sine of fclk/64.
+     - measurement tests with g1p leading and lagging g1n by 50 ps (passing); function at every
+       corner. Met: at most 3.94 mV, at ss_hot (signoff run of commit 48ed016).
+   * - O3
+     - Holding vin at mid-scale hides the extra gate charge of a channel that forms near a rail,
+       about 80 ps of skew.
+     - serious
+     - The phases bench steps vin through 0 V, vdda/2 and vdda, two judged periods each.
+     - phases at ss_hot and ff_cold. Met: 147 ps at ss_hot and 56 ps at ff_cold, worst over the three levels (signoff run of commit 48ed016).
+   * - O4
+     - The loop senses only the off-going NMOS gate, so a PMOS gate that crosses later eats into
+       the non-overlap.
+     - minor
+     - The NMOS-gate buffer is the slower of the pair at turn-off, so the NMOS gate crosses last.
+     - phases nonoverlap_min_ns at ff_cold and its 100 mismatch samples. Met: 1.91 ns at ff_cold, and a mean of 1.90 ns with a sigma of 12 ps over 100 samples (signoff run of commit 48ed016).
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - A request in flight is invisible to the other phase. With pd released 0.3 to 2 ns before
+       clk falls, both phases launch and the gates overlap.
+     - fatal
+     - Each request latch is set only while the other gate is seen low and the other request is
+       withdrawn, and holds its request until its own NMOS gate is seen high through its
+       down-shifter.
+     - powerdown, pd released at 24 points, at every corner. Met: no overlap, least non-overlap 1.91 ns at ff_cold (signoff run of commit 48ed016).
+   * - L2
+     - On-resistance is worst at ss, -40 C and 3.0 V, which no corner covered.
+     - serious
+     - The corner ss_cold (1.6 V, 3.0 V, -40 C) holds the function rows.
+     - function and function_nonoverlap at ss_cold; ron at ss_hot. Met: 2.22 mV and 3.39 ns at ss_cold, 159.5 ohm at ss_hot (signoff run of commit 48ed016).
+   * - L3
+     - The shifter's worst process is fs, where it needs about 1.59 V of core supply.
+     - serious
+     - The corner fs_cold (1.6 V, 3.6 V, -40 C) holds every whole-circuit row.
+     - phases and function at fs_cold. Met: 2.87 ns, 86 ps and 1.21 mV at fs_cold (signoff run of commit 48ed016). A block-level sweep outside sign-off gave a flip supply of 1.28 V at fs, -40 C and 3.6 V, which is not a row.
+   * - L4
+     - powerdown_off reads 100 % on a correct circuit, because a gate stays on for one loop delay
+       after pd rises and cannot follow vdda during a ramp.
+     - serious
+     - gate_off_error_pct is judged from 50 ns after pd rises until it falls, with both supplies
+       in range. The bench ramps the supplies in both orders.
+     - powerdown at every corner. Met: at most 0.013 % at ss_hot (signoff run of commit 48ed016).
+   * - L5
+     - A non-overlap taken as a bare minimum passes an overlap or a swapped phase.
+     - serious
+     - Each handover is anchored to its clk edge and signed. Each gate must cross once in each
+       half period with phase 1 in the clock's high time, and runts, missing edges and garbled
+       files fail.
+     - measurement tests: 0.3 ns overlap in both handovers, swapped phases, runts, truncated and
+       garbled files (passing).
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - B1
+     - A deliberate pull-up skew that sets the shifter's power-up state costs about 65 mV of flip
+       supply.
+     - serious
+     - Equal pull-ups. The power-up state comes from a separate small device that acts only
+       while vdda ramps.
+     - flip at ss_cold and 3.6 V; powerdown with vdda ahead of vdd. Met: mean plus four sigma at most 1.251 V, and power-up correct at every corner (signoff run of commit 48ed016).
+   * - B2
+     - The plan's CI time was a hand estimate that was low by a factor of two.
+     - serious
+     - Phases runs six judged periods, and flip steps all four shifters in one ngspice session
+       a sample. Each bench is timed.
+     - Bench times in the timing record. Recorded: the whole sign-off run took 17 minutes on 8 cores (signoff run of commit 48ed016).
+   * - B3
+     - Buffer power was about half of its real cost.
+     - minor
+     - The budget carries 185 to 310 uW for the buffers.
+     - phases power_mw at tt. Met: 0.574 mW at tt on the schematic (signoff run of commit 48ed016). The extracted figure waits for the layout.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Non-overlap, skew, sine sampling and model agreement are required on the extracted circuit,
+       but the configuration of kind models judges the schematic with estimated wire loads.
+       Layout coupling can move skew past 300 ps with every schematic row met.
+     - serious
+     - The drawn clockphase gets a configuration of kind analog that runs the phases, function
+       and model rows on its extracted netlist at all five corners.
+     - Not built: the layout does not exist yet, so the item stands in the pending list.
+   * - R2
+     - pd falling just before clk rises lets request 2 start to set, and request 1 sets on the
+       clock edge before it sees request 2. Both requests are then held and both switches close.
+     - serious
+     - pd is released through two flip-flops on rising clk, so the release always follows a
+       rising edge and only request 1 can set first. Its assertion stays asynchronous.
+     - powerdown, with releases at 16 points over the period and at 0.1 and 0.3 ns either side of
+       both clock edges. Met: least non-overlap 1.91 ns at ff_cold (signoff run of commit 48ed016).
+   * - R3
+     - pd blocks new requests but does not clear a set one. A latch that powers up set, or a
+       phase that is on when clk stops high and pd rises, keeps its switch closed.
+     - serious
+     - pd clears both requests directly, over the hold and the clock (the reset gate of each
+       latch takes pd).
+     - powerdown, with clk stopped high in phase 1 and low in phase 2 while pd rises. A case with
+       each latch forced set at power-up is not built yet and is listed as pending. Met for the stopped clock: at most 0.013 % (signoff run of commit 48ed016).
+   * - R4
+     - ngspice's reset evaluates the netlist again, with new mismatch, so the 13 supply steps of
+       one flip sample are 13 different circuits and sigma reads low.
+     - serious
+     - The flip bench records the threshold of a device that no step's supply reaches, after
+       every step, and the measurement fails the sample when it moves.
+     - measurement tests with a threshold that moves at one step (passing); flip at ss_cold
+       with 100 samples. Met: the threshold did not move within any of the 100 samples at ss_cold (signoff run of commit 48ed016).
+   * - R5
+     - A switch NMOS in a deep n-well with its body on vsamp forward-biases its body junction when
+       vsamp holds 3.0 V and the pin falls to 0 V.
+     - serious
+     - The switch NMOS keeps its body on vss, and no deep n-well option is built. Should ss_cold
+       need the option, its body must stay on vss until vin and vsamp are within 0.3 V, with
+       full-scale falling steps in its bench.
+     - ron at ss_hot and function at ss_cold with the body on vss. Not applicable while no deep n-well is used: 159.5 ohm at ss_hot and 2.22 mV at ss_cold (signoff run of commit 48ed016).

@@ -1,0 +1,104 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was designed, with its cause and the change that
+fixed it. Figures name the bench and the corner that showed them.
+
+Non-overlap close to its limit at ff_cold
+-----------------------------------------
+
+With a delay chain of three inverters and an early level shifter, the schematic at ff_cold gave a
+least non-overlap of 1.03 ns against the limit of 1.0 ns, and 1.38 ns at tt (phases bench, run by
+hand outside sign-off). Gate delay spread the loop by about
+1.9 between ff_cold and the slow corners, so more inverters would have pushed the slow corners
+up as fast as they lifted ff_cold. A 20 kohm high-poly resistor into a 2/2 um MOS capacitor now
+sits in each chain. It adds about 0.75 ns at every corner, which lifted the least non-overlap to
+1.78 ns at ff_cold and 2.14 ns at tt, with 2.78 ns at ss_hot, in the same runs.
+
+Measures inside a control block cannot read parameters
+------------------------------------------------------
+
+A ``meas`` line with ``val={0.9*vdda}`` inside ``.control`` failed with a syntax error, because
+braces are not evaluated there. The gate-buffer bench divides each waveform by ``v(vdda)`` and
+measures at fixed fractions instead.
+
+A parameter named ln
+--------------------
+
+A subcircuit parameter named ``ln`` failed with an expression error, because it clashes with the
+logarithm function. It was renamed.
+
+A bench that never used vdd
+---------------------------
+
+``signoff sim`` refused the gate-buffer bench at corners other than tt, because the deck never used
+``{vdd}``. The bench now carries a vdd source.
+
+Turn-off order of the gate buffers at ff_cold
+---------------------------------------------
+
+A 0.42/0.75 um long-channel first-stage NMOS in gate_buffer_n, meant to make gkn the last gate to
+cross at turn-off, flipped the order at ff_cold (-7 ps with vin at vdda), because its delay shrinks
+with the faster input edge there. An oversized second-stage PMOS that loads the first stage now sets
+the order, with at least 12 ps at ff_cold.
+
+Skew spread over the input level
+--------------------------------
+
+Widening gate_buffer_p's output stage (up to 12/64 um) did not bring the spread of turn-off skew
+over vin below about 62 ps, because the 1/0.5 um first stage turns the output PMOS on slowly. The
+switch's gate load moves with vin in opposite directions on its two gates. The gate-buffer bench at
+tt gives 122 ps at vin = 0 V, against an aim of 100 ps and the specification's 300 ps.
+
+Level-shifter power-up state under mismatch
+-------------------------------------------
+
+With only a 1/1 um PMOS capacitor from vdda to out, the shifter's output latched low at power-up in
+8 % (tt) to 51 % (ff, 85 C) of mismatch samples, which would close a switch. The output carries more
+load to ground (its wire and the buffer's gate) than the other latch node, and PMOS mismatch added to
+it. A 1.5/1.5 um PMOS capacitor on out and a 2/1.5 um NMOS capacitor from out_b to vss now set the
+state, and 100 mismatch samples pass at tt, ss -40 C, fs -40 C and four processes at 85 C, also with
+5 fF more on out. The capacitors cost about 0.27 ns of rise, which a wider latch pair (1/0.5 um)
+won back.
+
+Slow shifter rise
+-----------------
+
+Capacitors of 2/2 um on both latch nodes slowed the rise at tt to 1.77 ns, and a 0.6/0.5 um latch
+pair gave 1.22 ns. Smaller capacitors, the current limiter moved next to the output and a 1/0.5 um
+latch pair give 1.05 ns.
+
+Static current read from a transient
+------------------------------------
+
+An average over a quiet window of a transient read 3 to 7 nA from vdda even at -40 C, because the
+stack nodes that a PMOS pulls low settle slowly. The level-shifter bench takes its static current
+from an operating point instead (0.25 nA at tt).
+
+Clock edges at 80 MHz stalled the time step
+-------------------------------------------
+
+At 80 MHz the phases bench stopped with "timestep too small" at 35.625 ns, on the clock source's
+falling edge, because two breakpoints rounded to times 1e-23 s apart. The configuration passes
+``minbreak=1e-15`` to ngspice, which merges them.
+
+Mismatch redrawn by reset
+-------------------------
+
+In plain ngspice with the kit's mismatch switched on, each ``reset`` between the flip bench's supply
+steps drew new mismatch: the threshold of one untouched device moved by about 1 mV from step to step.
+Under ``signoff sim`` it stays the same within a sample. The flip bench records that threshold at
+every step, and the measurement fails a sample in which it moves.
+
+Phase 1 late at 80 MHz and the slow corners
+-------------------------------------------
+
+The stretch row at 80 MHz gave no figure at ss_hot and ss_cold, and at fs_cold with 55 % duty
+(signoff run of commit 48ed016). There phase 1 first crosses after clk has fallen, because the
+off-going phase's turn-off (3.2 to 3.6 ns from the clock edge at 40 MHz) and the non-overlap
+(3.3 to 3.4 ns) outlast the high time of 5.6 to 6.9 ns, and the measurement refuses a phase outside
+its half period. Read without the clock anchor, as the power-down bench reads its gates, the same
+waveforms keep at least 2.87 ns between the phases. A
+shorter loop at the slow corners would cut the margin at ff_cold, where the least non-overlap is
+1.91 ns. The row is a stretch row and stays open in the pending list. No attempt to meet it has been
+made yet.
