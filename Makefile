@@ -22,7 +22,7 @@ benches/powerdown_stimulus.spice: benches/powerdown_stimulus.py
 	python3 $<
 
 # the whole circuit at typical, without mismatch
-typical: netlist benches/powerdown_stimulus.spice
+typical: netlist
 	$(SIM) phases --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
 

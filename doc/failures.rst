@@ -22,12 +22,6 @@ A ``meas`` line with ``val={0.9*vdda}`` inside ``.control`` failed with a syntax
 braces are not evaluated there. The gate-buffer bench divides each waveform by ``v(vdda)`` and
 measures at fixed fractions instead.
 
-A parameter named ln
---------------------
-
-A subcircuit parameter named ``ln`` failed with an expression error, because it clashes with the
-logarithm function. It was renamed.
-
 A bench that never used vdd
 ---------------------------
 
