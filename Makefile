@@ -1,16 +1,22 @@
 CELLS = phase_generator level_shifter down_shifter gate_buffer_n gate_buffer_p transmission_gate
 BLOCKS = phase_generator level_shifter down_shifter gate_buffer transmission_gate
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/layout/%.mag)
 CONFIG = signoff/clockphase.toml
 SIM = signoff sim $(CONFIG)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+STIMULI = benches/powerdown_stimulus.spice benches/pulses_stimulus.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist typical blocks test signoff clean
+.PHONY: all netlist layout picture typical schematic blocks crossings powerup-mismatch test signoff clean
 
-all: netlist
+all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/clockphase.spice
+
+layout: build/layout/clockphase.mag
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, so make one first
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -18,22 +24,57 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-benches/powerdown_stimulus.spice: benches/powerdown_stimulus.py
+# the top and its leaf subcircuits in one file, the schematic that the layout is matched against
+build/netlist/clockphase.spice: spice/clockphase.spice $(NETLISTS)
+	cat $^ > $@
+
+# each script draws its cell into the current folder; the top reads the leaf cells from there
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 || { cat $*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+build/layout/clockphase.mag: $(LAYOUTS)
+
+# the layout picture of the datasheet and README, drawn by KLayout from the GDS that Magic writes
+picture: doc/layout.png
+
+build/layout/clockphase.gds: build/layout/clockphase.mag layout/write_gds.tcl
+	cd build/layout && $(MAGIC) ../../layout/write_gds.tcl > write_gds.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+doc/layout.png: build/layout/clockphase.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 700
+
+$(STIMULI): benches/powerdown_stimulus.py
 	python3 $<
 
-# the whole circuit at typical, without mismatch
-typical: netlist
+# the whole circuit at typical on its extracted netlist, without mismatch
+typical: netlist layout
 	$(SIM) phases --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
+
+# the whole-circuit rows on the schematic at every corner, without mismatch, beside the extracted ones
+schematic: netlist $(STIMULI)
+	$(SIM) phases function ron --schematic --samples 0 --out build/schematic
 
 blocks: netlist
 	@for block in $(BLOCKS); do $(SIM) $$block --corner tt --samples 0 || exit 1; done
 
+# outside sign-off: the block benches at the range crossings, into doc/crossings.rst
+crossings: netlist
+	python3 benches/crossings.py
+
+# outside sign-off: power-up from 0 V over 30 mismatch samples at tt and at ff, 85 C, 3.6 V
+powerup-mismatch: netlist
+	signoff sim benches/powerup_mismatch.toml ramp --samples 30 --out build/powerup_mismatch
+
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist benches/powerdown_stimulus.spice
+signoff: netlist layout $(STIMULI)
 	signoff run $(CONFIG)
+	signoff run signoff/clockphase_drawn.toml
 
 clean:
 	rm -rf build

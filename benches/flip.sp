@@ -2,6 +2,10 @@ level shifters with their core drivers and buffers, core supply stepped from 1.1
 .param vdda=3.3 core=1800
 .param vcore={core/1000}
 .include $ROOT/benches/sources.spice
+.include $ROOT/build/netlist/level_shifter.spice
+.include $ROOT/build/netlist/gate_buffer_n.spice
+.include $ROOT/build/netlist/gate_buffer_p.spice
+.include $ROOT/build/netlist/transmission_gate.spice
 
 vvdda vdda 0 {vdda}
 
@@ -46,7 +50,7 @@ option numdgt=7
 foreach step 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550 1600 1650 1700
   alterparam core = $step
   reset
-  tran 10p 24n
+  tran 10p 24n 0 30p
   let vdd = v(core1n)
   wrdata flip_{$step}.txt vdd vdda in_1n out_1n in_1p out_1p in_2n out_2n in_2p out_2p
   * the switch nmos sits on vdda alone, so its threshold moves between steps only if reset drew new mismatch

@@ -1,10 +1,10 @@
 clock-phase driver sampling one period of a full-swing sine over 64 clock periods
 .param vdd=1.8 vdda=3.3 fclk=40e6 duty=0.5
+.param tmax=20p
 .param period={1/fclk} start=5n
 .param sine_start={start + 4*period}
 .param tstop={sine_start + 64*period + 0.5n}
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/clockphase.spice
 
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
@@ -25,7 +25,7 @@ xload vout vmid 0 converter_load
 
 .save v(clk) v(pd) v(vdd) v(vdda) v(vin) v(vout)
 .save v(xdut.g1n) v(xdut.g1p) v(xdut.g2n) v(xdut.g2p) v(xdut.vsamp)
-.tran 10p {tstop}
+.tran 10p {tstop} 0 {tmax}
 
 .control
 run

@@ -1,9 +1,9 @@
 clock-phase driver, six clock periods with vin stepped through 0 V, mid-supply and vdda
 .param vdd=1.8 vdda=3.3 fclk=40e6 duty=0.5
+.param tmax=20p
 .param period={1/fclk} start=5n
 .param tstop={start + 9*period + 0.5n}
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/clockphase.spice
 
 * supplies: the bench's own drivers sit on vsource so that they are not counted as the driver's power
 vvdd vdd 0 {vdd}
@@ -27,7 +27,7 @@ xload vout vmid 0 converter_load
 
 .save v(clk) v(pd) v(vdd) v(vdda) v(vin) v(vout) i(vvdd) i(vvdda)
 .save v(xdut.g1n) v(xdut.g1p) v(xdut.g2n) v(xdut.g2p) v(xdut.vsamp)
-.tran 10p {tstop}
+.tran 10p {tstop} 0 {tmax}
 
 .control
 run

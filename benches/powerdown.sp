@@ -1,8 +1,8 @@
 clock-phase driver power-down: both supply orders, pd released over the clock period and set mid-phase
 .param vdd=1.8 vdda=3.3
+.param tmax=40p
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/powerdown_stimulus.spice
-.include $ROOT/spice/clockphase.spice
 
 xclock clock_invert clk vsource 0 core_inverter
 xpd pd_invert pd vsource 0 core_inverter
@@ -14,7 +14,7 @@ xdut clk pd vin vout vdd vdda 0 clockphase
 xload vout vmid 0 converter_load
 
 .save v(clk) v(pd) v(vdd) v(vdda) v(xdut.g1n) v(xdut.g1p) v(xdut.g2n) v(xdut.g2p)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 {tmax}
 
 .control
 run

@@ -1,7 +1,6 @@
 clock-phase driver switch on-resistance, each switch held on by its own drivers
 .param vdd=1.8 vdda=3.3
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/clockphase.spice
 
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}

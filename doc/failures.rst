@@ -96,3 +96,31 @@ waveforms keep at least 2.87 ns between the phases. A
 shorter loop at the slow corners would cut the margin at ff_cold, where the least non-overlap is
 1.91 ns. The row is a stretch row and stays open in the pending list. No attempt to meet it has been
 made yet.
+
+A short pd pulse skipped the release synchroniser
+-------------------------------------------------
+
+pd was released through two flip-flops on rising clk, but en was NOR(pd, q2) and pd set neither
+flop. A pd pulse that no rising edge carried into q2 was therefore released the moment pd fell. A
+10 ns pulse ending 0.2 ns before a rising edge at ff_cold gave phase 2 for 1.98 ns while clk was
+high, and a pulse that spanned one rising edge was released at once. Each flop's forward and
+feedback inverters are now NOR2 gates with pd, so pd sets q1 and q2 at once and every release waits
+for two rising edges, however short the pulse. The pulses bench covers pulses of 2 ns and 10 ns that
+end around both clock edges.
+
+Forced power-up states that no ramp can reach
+---------------------------------------------
+
+The first powerup bench set the request latches with ``.ic`` at half the core supply and solved an
+operating point. That point also held the shifters flipped, since the core drivers win at DC even
+below the flip supply, and both switches stayed closed for 145 ns until vdd reached 1.1 V. Starting
+from 0 V instead (``uic``) stepped vdda at time zero, which coupled both gates up to 2 V for 0.3 ns.
+Neither state follows from a supply ramp. The bench keeps the operating point, and its gates are
+judged from the moment both supplies are in range, with pd still high for 100 ns after it.
+
+The top layout script rewrote the leaf cells
+--------------------------------------------
+
+``writeall force`` in the top cell's script wrote every loaded cell again, and the kit's device
+cells lost half of their grid on the way, which gave 918 poly width errors in the phase generator
+alone. The top script now saves only itself and the capacitor.

@@ -29,6 +29,7 @@ class PhaseAnalysis:
     periods: list
     nonoverlaps: list
     skews: list
+    turnoff_orders: list
 
 
 def clock_periods(waveform, skip):
@@ -65,15 +66,19 @@ def analyse(waveform, skip):
     # handovers and skews
     nonoverlaps = []
     skews = []
+    turnoff_orders = []
     for period in periods:
         high, low = period.high, period.low
         nonoverlaps.append(min(high["g1n"], high["g1p"]) - max(high["g2n"], high["g2p"]))
         nonoverlaps.append(min(low["g2n"], low["g2p"]) - max(low["g1n"], low["g1p"]))
+        # the loop senses only the nmos gate, so the off-going nmos gate should cross after its pmos gate
+        turnoff_orders.append(high["g2n"] - high["g2p"])
+        turnoff_orders.append(low["g1n"] - low["g1p"])
         for times in (high, low):
             skews.append(abs(times["g1n"] - times["g1p"]))
             skews.append(abs(times["g2n"] - times["g2p"]))
 
-    return PhaseAnalysis(periods, nonoverlaps, skews)
+    return PhaseAnalysis(periods, nonoverlaps, skews, turnoff_orders)
 
 
 def _take_crossings(waveform, gates, period, half, start, end, sign):

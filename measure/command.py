@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchored, flip, power, powerdown, resistance, track
+from . import anchored, flip, power, powerdown, pulses, resistance, track
 from .errors import MeasureError
 from .waveform import read
 
@@ -19,6 +19,7 @@ def phases(directory, skip):
         "nonoverlap_max_ns": max(analysis.nonoverlaps) * 1e9,
         "skew_max_ps": max(analysis.skews) * 1e12,
         "power_mw": power.mean_power(waveform, skip) * 1e3,
+        "turnoff_order_min_ps": min(analysis.turnoff_orders) * 1e12,
     }, []
 
 
@@ -58,12 +59,34 @@ def powerdown_bench(directory, skip):
     }, []
 
 
+def powerup_bench(directory, skip):
+    # the forced start is not a state that a supply ramp can reach, so only what follows it is judged
+    waveform = read(directory / "powerup.txt", powerdown.COLUMNS)
+    since = powerdown.supplies_in_range(waveform)
+    return {
+        "gate_off_error_pct": powerdown.gate_off_error(waveform),
+        "nonoverlap_min_ns": powerdown.nonoverlaps(waveform, since) * 1e9,
+    }, []
+
+
+def pulses_bench(directory, skip):
+    waveform = read(directory / "pulses.txt", pulses.COLUMNS)
+    found = pulses.releases(waveform)
+    return {
+        "nonoverlap_min_ns": powerdown.nonoverlaps(waveform) * 1e9,
+        "release_edges_min": float(min(edges for edges, _ in found)),
+        "phase2_first_count": float(sum(phase == 2 for _, phase in found)),
+    }, []
+
+
 BENCHES = {
     "phases": phases,
     "function": function,
     "ron": ron,
     "flip": flip_bench,
     "powerdown": powerdown_bench,
+    "powerup": powerup_bench,
+    "pulses": pulses_bench,
 }
 
 

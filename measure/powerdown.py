@@ -48,7 +48,8 @@ def gate_off_error(waveform):
     return 100 * float(distances.max())
 
 
-def nonoverlaps(waveform):
+def phase_intervals(waveform):
+    """(start, end, phase) of every interval in which either gate of a switch is on, in time order."""
     time = waveform.time
     vdda = waveform["vdda"]
     half = 0.5 * vdda
@@ -60,6 +61,25 @@ def nonoverlaps(waveform):
         on = _intervals(time, (valid, nmos_on, pmos_off), lambda v, n, p: v & (n | ~p))
         phases.extend((start, end, phase) for start, end in on)
     phases.sort()
+    return phases
+
+
+def supplies_in_range(waveform):
+    """The first instant from which both supplies stay in range to the end of the file."""
+    time = waveform.time
+    outside = np.flatnonzero((waveform["vdd"] < VDD_MINIMUM) | (waveform["vdda"] < VDDA_MINIMUM))
+    if not outside.size:
+        return float(time[0])
+    if outside[-1] + 1 >= time.size:
+        raise MeasureError(f"{waveform.path}: the supplies are not both in range at the end")
+    return float(time[outside[-1] + 1])
+
+
+def nonoverlaps(waveform, since=None):
+    """Least signed gap between the phases; with since, only intervals that start at or after it count."""
+    phases = phase_intervals(waveform)
+    if since is not None:
+        phases = [interval for interval in phases if interval[0] >= since]
 
     # handovers
     values = []

@@ -11,26 +11,15 @@ xbuffer1p x1p g1p vdda vss gate_buffer_p
 xsense1 g1n d1 vdd vss down_shifter
 xswitch1 vin vsamp g1n g1p vdda vss transmission_gate
 
-* phase 2: vsamp to vout while clk is low
+* phase 2: vsamp to vout while clk is low, drawn as the mirror image of phase 1
 xshift2n drive2 x2n vdd vdda vss level_shifter
 xshift2p drive2 x2p vdd vdda vss level_shifter
 xbuffer2n x2n g2n vdda vss gate_buffer_n
 xbuffer2p x2p g2p vdda vss gate_buffer_p
 xsense2 g2n d2 vdd vss down_shifter
-xswitch2 vsamp vout g2n g2p vdda vss transmission_gate
+xswitch2 vout vsamp g2n g2p vdda vss transmission_gate
 
 * sampling capacitor, 1 pF with the kit's 0.15 um edge allowance
 xsample vsamp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
-
-* estimated wire loads until the layout exists: about 0.1 fF/um of metal 2 over the run lengths of a 0.01 mm2 core
-cwire_drive1 drive1 vss 8f
-cwire_drive2 drive2 vss 8f
-cwire_g1n g1n vss 20f
-cwire_g1p g1p vss 20f
-cwire_g2n g2n vss 20f
-cwire_g2p g2p vss 20f
-cwire_d1 d1 vss 12f
-cwire_d2 d2 vss 12f
-cwire_vsamp vsamp vss 15f
 
 .ends clockphase

@@ -57,7 +57,14 @@ def test_nominal_case(command):
     lines = result.stdout.splitlines()
     assert all(PLAIN.match(line) for line in lines), lines
     assert result.figures == pytest.approx(
-        {"nonoverlap_min_ns": 1.2, "nonoverlap_max_ns": 1.2, "skew_max_ps": 0.0, "power_mw": 1.83}, abs=1e-6
+        {
+            "nonoverlap_min_ns": 1.2,
+            "nonoverlap_max_ns": 1.2,
+            "skew_max_ps": 0.0,
+            "power_mw": 1.83,
+            "turnoff_order_min_ps": 0.0,
+        },
+        abs=1e-6,
     )
 
 

@@ -22,10 +22,31 @@ def test_known_edges(waves, tmp_path, measure):
 
     assert result.code == 0, result.stderr
     figures = result.figures
-    assert list(figures) == ["nonoverlap_min_ns", "nonoverlap_max_ns", "skew_max_ps", "power_mw"]
+    assert list(figures) == [
+        "nonoverlap_min_ns", "nonoverlap_max_ns", "skew_max_ps", "power_mw", "turnoff_order_min_ps"
+    ]
     assert figures["nonoverlap_min_ns"] == pytest.approx(1.1, abs=1e-3)
     assert figures["nonoverlap_max_ns"] == pytest.approx(1.75, abs=1e-3)
     assert figures["skew_max_ps"] == pytest.approx(170, abs=0.5)
+    assert figures["turnoff_order_min_ps"] == pytest.approx(-100, abs=0.5)
+
+
+@pytest.mark.parametrize("later", ["rise", "fall"])
+def test_turnoff_order_takes_worse_handover(waves, tmp_path, measure, later):
+    clock = waves.ClockPhases()
+    # phase 2 turns off at the rising clk edge, phase 1 at the falling one
+    clock.rise_delays = {"g1n": 1.5 * NS, "g1p": 1.5 * NS, "g2n": 0.33 * NS, "g2p": 0.3 * NS}
+    clock.fall_delays = {"g1n": 0.32 * NS, "g1p": 0.3 * NS, "g2n": 1.5 * NS, "g2p": 1.5 * NS}
+    if later == "rise":
+        clock.rise_delays["g2p"] = 0.37 * NS
+    else:
+        clock.fall_delays["g1p"] = 0.36 * NS
+    phases_file(waves, tmp_path, clock)
+
+    result = measure("phases", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["turnoff_order_min_ps"] == pytest.approx(-40, abs=0.5)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 620 -930 0 1 {name=l17 lab=pd}
 C {devices/lab_pin.sym} 620 -870 0 1 {name=l18 lab=m0a}
 C {sky130_fd_pr/pfet3_01v8.sym} 740 -900 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -900 0 0 {name=l19 lab=m0a}
-C {devices/lab_pin.sym} 760 -930 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 760 -930 0 1 {name=l20 lab=m0b_p}
 C {devices/lab_pin.sym} 760 -870 0 1 {name=l21 lab=m0b}
 C {sky130_fd_pr/nfet3_01v8.sym} 740 -780 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -780 0 0 {name=l22 lab=m0a}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1320 -810 0 1 {name=l47 lab=q1}
 C {devices/lab_pin.sym} 1320 -750 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 1440 -600 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l49 lab=q1}
-C {devices/lab_pin.sym} 1460 -630 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 1460 -630 0 1 {name=l50 lab=s0c_p}
 C {devices/lab_pin.sym} 1460 -570 0 1 {name=l51 lab=s0c}
 C {sky130_fd_pr/nfet3_01v8.sym} 1440 -480 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -480 0 0 {name=l52 lab=q1}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1520 -930 0 1 {name=l65 lab=q1}
 C {devices/lab_pin.sym} 1520 -870 0 1 {name=l66 lab=m1a}
 C {sky130_fd_pr/pfet3_01v8.sym} 1640 -900 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -900 0 0 {name=l67 lab=m1a}
-C {devices/lab_pin.sym} 1660 -930 0 1 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 1660 -930 0 1 {name=l68 lab=m1b_p}
 C {devices/lab_pin.sym} 1660 -870 0 1 {name=l69 lab=m1b}
 C {sky130_fd_pr/nfet3_01v8.sym} 1640 -780 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -780 0 0 {name=l70 lab=m1a}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 2220 -810 0 1 {name=l95 lab=q2}
 C {devices/lab_pin.sym} 2220 -750 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 2340 -600 0 0 {name=M33 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -600 0 0 {name=l97 lab=q2}
-C {devices/lab_pin.sym} 2360 -630 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 2360 -630 0 1 {name=l98 lab=s1c_p}
 C {devices/lab_pin.sym} 2360 -570 0 1 {name=l99 lab=s1c}
 C {sky130_fd_pr/nfet3_01v8.sym} 2340 -480 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -480 0 0 {name=l100 lab=q2}
@@ -451,3 +451,36 @@ C {devices/lab_pin.sym} 2780 690 0 1 {name=l317 lab=drive2}
 C {devices/lab_pin.sym} 2780 750 0 1 {name=l318 lab=vss}
 T {20 kohm of high poly into a 2/2 mos capacitor: 0.75 ns that spreads less over corners than gate delay} 2200 860 0 0 0.2 0.2 {}
 T {stages of 1, 2 and 4 um: the last drives two shifter inputs} 2200 890 0 0 0.2 0.2 {}
+T {pd sets both flops at once: each flop's forward and feedback inverter is a nor2 with pd, so every release waits two rising clk edges} 200 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 1500 0 0 {name=M105 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l319 lab=pd}
+C {devices/lab_pin.sym} 220 1470 0 1 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l321 lab=m0b_p}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 1620 0 0 {name=M106 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1620 0 0 {name=l322 lab=pd}
+C {devices/lab_pin.sym} 220 1590 0 1 {name=l323 lab=m0b}
+C {devices/lab_pin.sym} 220 1650 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 1500 0 0 {name=M107 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l325 lab=pd}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l326 lab=vdd}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l327 lab=s0c_p}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1620 0 0 {name=M108 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1620 0 0 {name=l328 lab=pd}
+C {devices/lab_pin.sym} 520 1590 0 1 {name=l329 lab=s0c}
+C {devices/lab_pin.sym} 520 1650 0 1 {name=l330 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 1500 0 0 {name=M109 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l331 lab=pd}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l333 lab=m1b_p}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1620 0 0 {name=M110 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1620 0 0 {name=l334 lab=pd}
+C {devices/lab_pin.sym} 820 1590 0 1 {name=l335 lab=m1b}
+C {devices/lab_pin.sym} 820 1650 0 1 {name=l336 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 1500 0 0 {name=M111 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1500 0 0 {name=l337 lab=pd}
+C {devices/lab_pin.sym} 1120 1470 0 1 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 1120 1530 0 1 {name=l339 lab=s1c_p}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 1620 0 0 {name=M112 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1620 0 0 {name=l340 lab=pd}
+C {devices/lab_pin.sym} 1120 1590 0 1 {name=l341 lab=s1c}
+C {devices/lab_pin.sym} 1120 1650 0 1 {name=l342 lab=vss}

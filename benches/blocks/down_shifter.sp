@@ -1,5 +1,6 @@
 down-shifter delay, loaded by two request-latch inputs
 .param vdda=3.3 vdd=1.8
+.include $ROOT/build/netlist/down_shifter.spice
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 vgate gate 0 pulse(0 {vdda} 1n 400p 400p 5n 10n)

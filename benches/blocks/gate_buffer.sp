@@ -1,5 +1,8 @@
 gate buffers of one phase, loaded by the transmission gate and its gate wiring
 .param vdd=1.8 vdda=3.3 vin={vdda/2}
+.include $ROOT/build/netlist/gate_buffer_n.spice
+.include $ROOT/build/netlist/gate_buffer_p.spice
+.include $ROOT/build/netlist/transmission_gate.spice
 
 * level shifter stand-in with a quick fall and a slow, current-limited rise
 .subckt shifter_standin in out vdda vss

@@ -1,5 +1,6 @@
 level shifter delay, power and power-up, loaded by one gate buffer input
 .param vdd=1.8 vdda=3.3
+.include $ROOT/build/netlist/level_shifter.spice
 
 * stand-ins
 .subckt core_driver a y vdd vss

@@ -2,6 +2,9 @@ phase generator with its shifters as load, the loop closed through bench stand-i
 .param vdd=1.8 vdda=3.3
 .param period=25n start=5n
 .include $ROOT/benches/sources.spice
+.include $ROOT/build/netlist/phase_generator.spice
+.include $ROOT/build/netlist/level_shifter.spice
+.include $ROOT/build/netlist/down_shifter.spice
 
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}

@@ -1,5 +1,6 @@
 transmission gate on-resistance over the input range, gates held on at the rails
 .param vdd=1.8 vdda=3.3
+.include $ROOT/build/netlist/transmission_gate.spice
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 vgn gn 0 {vdda}

@@ -1,0 +1,468 @@
+drc off
+
+# old output
+if {[file exists phase_generator.mag]} {
+    set old [open phase_generator.mag]
+    foreach line [split [read $old] "\n"] {
+        if {[lindex $line 0] eq "use"} {
+            file delete -force [lindex $line 1].mag
+        }
+    }
+    close $old
+    file delete -force phase_generator.mag
+}
+
+# grid
+set pitch 1.32
+set lane_b 0.44
+set lane_g 0.88
+set track_pitch 0.48
+set track_count 13
+
+# rows, bottom to top
+set res_y 1.425
+set vss_rail {2.0 3.0}
+set ptap_diff {2.55 2.96}
+set ptap_cut {2.67 2.84}
+set port_via_low 3.35
+set n_top 5.35
+set n_gate [expr {$n_top + 0.275}]
+set res_via [expr {$n_gate + 0.35}]
+set track_low [expr {$n_gate + 0.8}]
+set track_high [expr {$track_low + ($track_count - 1) * $track_pitch}]
+set p_gate [expr {$track_high + 0.6}]
+set p_bottom [expr {$p_gate + 0.32}]
+set port_via_high 17.05
+set vdd_rail {17.45 18.5}
+set ntap_diff {17.6 18.01}
+set ntap_cut {17.72 17.89}
+set nwell_box [list [expr {$p_bottom - 0.55}] 18.25]
+set cell_top 18.5
+
+# columns, left half first
+set left_start 2.7
+set cap_width 3.08
+# the resistor ends sit under the outer and the inner column of the phase
+set res_x [expr {$left_start + 10.78}]
+
+# track of each net, counted down from the top
+# clk_i has a track above clkb and one below it, because the transmission
+# gates take the two clocks in both orders on their P and N gates.
+array set track {
+    clk_i_hi 0  clkb 1  clk_i_lo 2  pd 3  en 5  d2 6  d1 7  pd_hold 8  c1 9  c2 10
+    r1 1  hold1 2  set1 3  high1 4  reset1 5  reset1_p 6  c1_delayed 9  e1 10
+    r2 1  hold2 2  set2 3  high2 4  reset2 5  reset2_p 6  c2_delayed 9  e2 10
+    m0a 4  s0a 4  m1a 4  s1a 4
+    m0b 11  q1 11  m1b 11  q2 11
+    m0c 12  s0c 12  m1c 12  s1c 12
+}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc track_y {net} {
+    global track track_high track_pitch
+    return [expr {$track_high - $track($net) * $track_pitch}]
+}
+
+proc has_track {net} {
+    global track
+    return [info exists track($net)]
+}
+
+# every x below is drawn as given on the left and reflected on the right
+set mirror 0
+
+proc mx {x} {
+    global mirror cell_width
+    if {$mirror} {
+        return [expr {$cell_width - $x}]
+    }
+    return $x
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set a [mx $x1]
+    set b [mx $x2]
+    if {$a > $b} {
+        lassign [list $b $a] a b
+    }
+    box [um $a] [um $y1] [um $b] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc wire {x y1 y2} {
+    if {$y1 > $y2} {
+        lassign [list $y2 $y1] y1 y2
+    }
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc tap_via {net x} {
+    global taps
+    set y [track_y $net]
+    via1 $x $y
+    lappend taps($net) [mx $x]
+}
+
+# device cells, one per size
+proc device_cell {model w l} {
+    global device_cells
+    set key "$model $w $l"
+    if {![info exists device_cells($key)]} {
+        if {$model eq "pfet"} {
+            set contacts {topc 0 botc 1}
+        } else {
+            set contacts {topc 1 botc 0}
+        }
+        set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__${model}_01v8 \
+            w $w l $l nf 1 guard 0 viagate 0 {*}$contacts]
+    }
+    return $device_cells($key)
+}
+
+# the column table of one phase, with the nets of the left one
+set phase_columns {
+    0  {XM72 4 vdd drive1 e1}          {XM73 2 vss drive1 e1}
+    1  {XM70 2 vdd e1 c1_delayed}      {XM71 1 vss e1 c1_delayed}
+    2  {}                              {XM69 2 vss vss c1_delayed}
+    3  {XM67 1 vdd c1 r1}              {XM68 0.5 vss c1 r1}
+    4  {XM63 1 hold1 vdd reset1}       {XM65 1 hold1 - reset1}
+    5  {XM64 1 vdd hold1 r1}           {XM66 1 - vss r1}
+    6  {XM59 1 r1 vdd set1}            {XM61 1 r1 - set1}
+    7  {XM60 1 vdd r1 hold1}           {XM62 1 - vss hold1}
+    8  {XM54 2 reset1 - clkb}          {XM56 1 reset1 - clkb}
+    9  {XM55 2 reset1_p reset1 high1}  {XM57 1 - vss high1}
+    10 {XM53 2 reset1_p vdd pd_hold}   {XM58 0.5 vss reset1 pd_hold}
+    11 {XM45 0.84 set1 vdd d2}         {XM49 1 set1 - d2}
+    12 {XM46 0.84 vdd set1 c2}         {XM50 1 - - c2}
+    13 {XM47 0.84 - vdd en}            {XM51 1 - - en}
+    14 {XM48 0.84 vdd set1 clk_i_hi}   {XM52 1 - vss clk_i_hi}
+    15 {XM43 0.84 vdd high1 d1}        {XM44 0.42 vss high1 d1}
+}
+set phase_jumpers {
+    p 8 9  p 12 13
+    n 4 5  n 6 7  n 8 9  n 11 12  n 12 13  n 13 14
+}
+
+set phase_two_names {
+    XM72 XM103 XM73 XM104 XM70 XM101 XM71 XM102 XM69 XM100 XM67 XM98 XM68 XM99
+    XM63 XM94 XM65 XM96 XM64 XM95 XM66 XM97 XM59 XM90 XM61 XM92 XM60 XM91 XM62 XM93
+    XM54 XM85 XM56 XM87 XM55 XM86 XM57 XM88 XM53 XM84 XM58 XM89
+    XM45 XM76 XM49 XM80 XM46 XM77 XM50 XM81 XM47 XM78 XM51 XM82 XM48 XM79 XM52 XM83
+    XM43 XM74 XM44 XM75
+    drive1 drive2 e1 e2 c1_delayed c2_delayed c1 c2 c2 c1 r1 r2 hold1 hold2 reset1_p reset2_p
+    reset1 reset2 set1 set2 high1 high2 d1 d2 d2 d1 clkb clk_i_lo clk_i_hi clkb
+}
+
+proc phase_column_x {index} {
+    global left_start pitch cap_width
+    set x [expr {$left_start + $index * $pitch}]
+    if {$index > 2} {
+        set x [expr {$x + $cap_width - $pitch}]
+    }
+    return $x
+}
+
+set middle_start [expr {[phase_column_x 15] + $pitch}]
+
+set middle_columns {
+    {XM6 0.42 pd m0a clk_i_hi}         {XM5 0.42 pd m0a clkb}
+    {XM105 0.84 vdd - pd}              {XM106 0.42 vss m0b pd}
+    {XM7 0.84 - m0b m0a}               {XM8 0.42 vss m0b m0a}
+    {XM9 0.84 vdd m0c m0b}             {XM10 0.42 vss m0c m0b}
+    {XM12 0.42 m0c m0a clkb}           {XM11 0.42 m0c m0a clk_i_lo}
+    {XM14 0.42 m0b s0a clkb}           {XM13 0.42 m0b s0a clk_i_lo}
+    {XM15 0.84 vdd q1 s0a}             {XM16 0.42 vss q1 s0a}
+    {XM107 0.84 vdd - pd}              {XM108 0.42 vss s0c pd}
+    {XM17 0.84 - s0c q1}               {XM18 0.42 vss s0c q1}
+    {XM20 0.42 s0c s0a clk_i_hi}       {XM19 0.42 s0c s0a clkb}
+    {XM1 2 vdd clkb clk}               {XM2 1 vss clkb clk}
+    {XM3 2 vdd clk_i_hi+clk_i_lo clkb} {XM4 1 vss clk_i_hi+clk_i_lo clkb}
+    {XM22 0.42 q1 m1a clk_i_hi}        {XM21 0.42 q1 m1a clkb}
+    {XM109 0.84 vdd - pd}              {XM110 0.42 vss m1b pd}
+    {XM23 0.84 - m1b m1a}              {XM24 0.42 vss m1b m1a}
+    {XM25 0.84 vdd m1c m1b}            {XM26 0.42 vss m1c m1b}
+    {XM28 0.42 m1c m1a clkb}           {XM27 0.42 m1c m1a clk_i_lo}
+    {XM30 0.42 m1b s1a clkb}           {XM29 0.42 m1b s1a clk_i_lo}
+    {XM31 0.84 vdd q2 s1a}             {XM32 0.42 vss q2 s1a}
+    {XM111 0.84 vdd - pd}              {XM112 0.42 vss s1c pd}
+    {XM33 0.84 - s1c q2}               {XM34 0.42 vss s1c q2}
+    {XM36 0.42 s1c s1a clk_i_hi}       {XM35 0.42 s1c s1a clkb}
+    {XM37 2 vdd - pd}                  {XM39 0.5 vss en pd}
+    {XM38 2 - en q2}                   {XM40 0.5 - vss q2}
+    {XM41 1 vdd pd_hold en}            {XM42 0.5 vss pd_hold en}
+}
+set middle_jumpers {
+    p 1 2  p 7 8  p 13 14  p 19 20  p 22 23
+    n 22 23
+}
+
+set last_middle [expr {$middle_start + ([llength $middle_columns] / 2 - 1) * $pitch}]
+set cell_width [expr {$last_middle + 2.2 + [phase_column_x 15]}]
+
+# one lane, P terminal above and N terminal below
+proc lane {x p_net p_kind n_net n_kind} {
+    global p_bottom p_gate n_top n_gate track
+    set p_y [expr {$p_kind eq "gate" ? $p_gate + 0.145 : $p_bottom + 0.1}]
+    set n_y [expr {$n_kind eq "gate" ? $n_gate - 0.145 : $n_top - 0.1}]
+
+    if {$p_net ne "" && $p_net eq $n_net && $p_net ni {vdd vss -}} {
+        wire $x $p_y $n_y
+        foreach net [split $p_net +] {
+            if {[has_track $net]} {
+                tap_via $net $x
+            }
+        }
+        return
+    }
+    if {$p_net ni {"" vdd vss -} && [has_track $p_net]} {
+        wire $x $p_y [track_y $p_net]
+        tap_via $p_net $x
+    }
+    if {$n_net ni {"" vdd vss -} && [has_track $n_net]} {
+        wire $x $n_y [track_y $n_net]
+        tap_via $n_net $x
+    }
+    if {$p_net ni {"" vdd vss -} && $n_net ni {"" vdd vss -} && $p_net ne $n_net} {
+        if {![has_track $p_net] || ![has_track $n_net] || $track($p_net) >= $track($n_net)} {
+            error "lane at $x: $p_net over $n_net"
+        }
+    }
+}
+
+proc place {inst model w l x y} {
+    set cell [device_cell $model $w $l]
+    set px [mx $x]
+    box [um $px] [um $y] [um $px] [um $y]
+    getcell $cell child 0 0 parent [um $px] [um $y]
+    identify $inst
+}
+
+# one column of devices, x being its left lane
+proc column {x p n} {
+    global p_bottom p_gate n_top n_gate vdd_rail vss_rail lane_b lane_g
+    set centre [expr {$x + 0.22}]
+    set gate_x [expr {$x + $lane_g}]
+    if {[llength $p]} {
+        lassign $p inst w a b g
+        place $inst pfet $w 0.15 $centre [expr {$p_bottom + $w / 2.0 - 0.18}]
+        rect locali $centre [expr {$p_gate - 0.085}] [expr {$gate_x + 0.085}] [expr {$p_gate + 0.085}]
+        rect mcon [expr {$gate_x - 0.085}] [expr {$p_gate - 0.085}] [expr {$gate_x + 0.085}] [expr {$p_gate + 0.085}]
+        rect metal1 [expr {$gate_x - 0.115}] [expr {$p_gate - 0.145}] [expr {$gate_x + 0.115}] [expr {$p_gate + 0.145}]
+        foreach net [list $a $b] lx [list $x [expr {$x + $lane_b}]] {
+            if {$net eq "vdd"} {
+                wire $lx [expr {$p_bottom + $w - 0.1}] [lindex $vdd_rail 0]
+            }
+        }
+    } else {
+        lassign {"" "" "" "" ""} inst w a b g
+    }
+    set pa $a
+    set pb $b
+    set pg $g
+    if {[llength $n]} {
+        lassign $n inst w a b g
+        place $inst nfet $w 0.15 $centre [expr {$n_top - $w / 2.0 + 0.155}]
+        rect locali $centre [expr {$n_gate - 0.085}] [expr {$gate_x + 0.085}] [expr {$n_gate + 0.085}]
+        rect mcon [expr {$gate_x - 0.085}] [expr {$n_gate - 0.085}] [expr {$gate_x + 0.085}] [expr {$n_gate + 0.085}]
+        rect metal1 [expr {$gate_x - 0.115}] [expr {$n_gate - 0.145}] [expr {$gate_x + 0.115}] [expr {$n_gate + 0.145}]
+        foreach net [list $a $b] lx [list $x [expr {$x + $lane_b}]] {
+            if {$net eq "vss"} {
+                wire $lx [expr {$n_top - $w + 0.1}] [lindex $vss_rail 1]
+            }
+        }
+    } else {
+        lassign {"" "" "" "" ""} inst w a b g
+    }
+    lane $x $pa sd $a sd
+    lane [expr {$x + $lane_b}] $pb sd $b sd
+    lane $gate_x $pg gate $g gate
+}
+
+# 2/2 um capacitor with drain, source and body on vss
+proc capacitor {x inst gate} {
+    global n_top n_gate vss_rail
+    set centre [expr {$x + 1.145}]
+    place $inst nfet 2 2 $centre [expr {$n_top - 1.0 + 0.155}]
+    foreach lx [list $x [expr {$x + 2.29}]] {
+        wire $lx [expr {$n_top - 1.9}] [lindex $vss_rail 1]
+    }
+    rect mcon [expr {$centre - 0.085}] [expr {$n_gate - 0.085}] [expr {$centre + 0.085}] [expr {$n_gate + 0.085}]
+    rect metal1 [expr {$centre - 0.115}] [expr {$n_gate - 0.145}] [expr {$centre + 0.115}] [expr {$n_gate + 0.145}]
+    lane $centre "" sd $gate gate
+}
+
+proc jumper {row x1 x2} {
+    global p_bottom n_top
+    if {$row eq "p"} {
+        set y1 [expr {$p_bottom + 0.1}]
+    } else {
+        set y1 [expr {$n_top - 0.33}]
+    }
+    rect metal1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] [expr {$y1 + 0.23}]
+}
+
+# resistor below the vss rail, its ends taken up at two lanes
+proc resistor {inst x_near x_far net_near net_far} {
+    global res_x res_y res_via res_cell
+    set px [mx $res_x]
+    box [um $px] [um $res_y] [um $px] [um $res_y]
+    getcell $res_cell 90 child 0 0 parent [um $px] [um $res_y]
+    identify $inst
+    rect mcon [expr {$res_x - 12.5}] [expr {$res_y + 0.655}] [expr {$res_x + 12.5}] [expr {$res_y + 0.825}]
+    foreach x [list $x_near $x_far] net [list $net_near $net_far] {
+        via1 $x $res_y
+        via1 $x $res_via
+        rect metal2 [expr {$x - 0.13}] [expr {$res_y - 0.16}] [expr {$x + 0.13}] [expr {$res_via + 0.16}]
+        wire $x [expr {$res_via + 0.16}] [track_y $net]
+        tap_via $net $x
+    }
+}
+
+proc phase {} {
+    global phase_columns phase_jumpers lane_b
+    foreach {index p n} $phase_columns {
+        set x [phase_column_x $index]
+        if {$index == 2} {
+            capacitor $x [lindex $n 0] [lindex $n 4]
+        } else {
+            column $x $p $n
+        }
+    }
+    foreach {row from to} $phase_jumpers {
+        jumper $row [expr {[phase_column_x $from] + $lane_b}] [phase_column_x $to]
+    }
+}
+
+# device cells
+foreach {index p n} $phase_columns {
+    foreach d [list $p $n] model {pfet nfet} {
+        if {[llength $d] && $index != 2} {
+            device_cell $model [lindex $d 1] 0.15
+        }
+    }
+}
+foreach {p n} $middle_columns {
+    device_cell pfet [lindex $p 1] 0.15
+    device_cell nfet [lindex $n 1] 0.15
+}
+device_cell nfet 2 2
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 21]
+
+load phase_generator
+box 0 0 0 0
+
+# both phases, the second reflected
+set mirror 0
+phase
+resistor XR1 [phase_column_x 0] [phase_column_x 15] c1_delayed c1
+
+set mirror 1
+set phase_columns [string map $phase_two_names $phase_columns]
+phase
+resistor XR2 [phase_column_x 0] [phase_column_x 15] c2_delayed c2
+set mirror 0
+
+# synchroniser around the clock buffers, then en and pd_hold
+set x $middle_start
+foreach {p n} $middle_columns {
+    column $x $p $n
+    set x [expr {$x + $pitch}]
+}
+foreach {row from to} $middle_jumpers {
+    jumper $row [expr {$middle_start + $from * $pitch + $lane_b}] [expr {$middle_start + $to * $pitch}]
+}
+
+# tracks
+foreach net [array names taps] {
+    set xs [lsort -real $taps($net)]
+    set y [track_y $net]
+    set x1 [expr {[lindex $xs 0] - 0.16}]
+    set x2 [expr {[lindex $xs end] + 0.16}]
+    box [um $x1] [um [expr {$y - 0.13}]] [um $x2] [um [expr {$y + 0.13}]]
+    paint metal2
+    lappend spans($track($net)) [list $x1 $x2 $net]
+}
+foreach index [array names spans] {
+    set last -1
+    foreach span [lsort -real -index 0 $spans($index)] {
+        if {[lindex $span 0] < $last + 0.14} {
+            error "track $index: [lindex $span 2] overlaps"
+        }
+        set last [lindex $span 1]
+    }
+}
+
+# rails, taps and n-well
+rect metal1 0 [lindex $vss_rail 0] $cell_width [lindex $vss_rail 1]
+rect psubdiff 0.3 [lindex $ptap_diff 0] [expr {$cell_width - 0.3}] [lindex $ptap_diff 1]
+rect psc 0.4 [lindex $ptap_cut 0] [expr {$cell_width - 0.4}] [lindex $ptap_cut 1]
+rect locali 0.32 [lindex $ptap_cut 0] [expr {$cell_width - 0.32}] [lindex $ptap_cut 1]
+rect mcon 0.4 [lindex $ptap_cut 0] [expr {$cell_width - 0.4}] [lindex $ptap_cut 1]
+rect metal1 0 [lindex $vdd_rail 0] $cell_width [lindex $vdd_rail 1]
+rect nwell 0 [lindex $nwell_box 0] $cell_width [lindex $nwell_box 1]
+rect nsubdiff 0.3 [lindex $ntap_diff 0] [expr {$cell_width - 0.3}] [lindex $ntap_diff 1]
+rect nsc 0.4 [lindex $ntap_cut 0] [expr {$cell_width - 0.4}] [lindex $ntap_cut 1]
+rect locali 0.32 [lindex $ntap_cut 0] [expr {$cell_width - 0.32}] [lindex $ntap_cut 1]
+rect mcon 0.4 [lindex $ntap_cut 0] [expr {$cell_width - 0.4}] [lindex $ntap_cut 1]
+
+# ports
+proc port_pad {name index class x y1 y2 pad_y1 pad_y2} {
+    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect metal2 [expr {$x - 0.25}] $pad_y1 [expr {$x + 0.25}] $pad_y2
+    set a [mx [expr {$x - 0.25}]]
+    set b [mx [expr {$x + 0.25}]]
+    if {$a > $b} {
+        lassign [list $b $a] a b
+    }
+    box [um $a] [um $pad_y1] [um $b] [um $pad_y2]
+    label $name center metal2
+    port make $index
+    port class $class
+    port use signal
+}
+
+set clk_x [expr {$middle_start + 10 * $pitch + $lane_g}]
+wire $clk_x $p_gate $port_via_high
+via1 $clk_x $port_via_high
+port_pad clk 1 input $clk_x [expr {$port_via_high - 0.16}] $cell_top [expr {$cell_top - 0.5}] $cell_top
+
+set pd_x $middle_start
+wire $pd_x $p_bottom $port_via_high
+via1 $pd_x $port_via_high
+port_pad pd 2 input $pd_x [expr {$port_via_high - 0.16}] $cell_top [expr {$cell_top - 0.5}] $cell_top
+
+foreach mirror {0 1} d {d1 d2} drive {drive1 drive2} {
+    set d_x [expr {[phase_column_x 15] + $lane_g}]
+    wire $d_x $n_gate $port_via_low
+    via1 $d_x $port_via_low
+    port_pad $d [expr {3 + $mirror}] input $d_x 0 [expr {$port_via_low + 0.16}] 0 0.5
+
+    set drive_x [expr {[phase_column_x 0] + $lane_b}]
+    wire $drive_x $n_top $port_via_low
+    via1 $drive_x $port_via_low
+    port_pad $drive [expr {5 + $mirror}] output $drive_x 0 [expr {$port_via_low + 0.16}] 0 0.5
+}
+set mirror 0
+
+box 0um [um [lindex $vdd_rail 0]] 0.5um [um [lindex $vdd_rail 1]]
+label vdd center metal1
+port make 7
+port class inout
+port use power
+box 0um [um [lindex $vss_rail 0]] 0.5um [um [lindex $vss_rail 1]]
+label vss center metal1
+port make 8
+port class inout
+port use ground
+
+cellname delete (UNNAMED)
+writeall force
+quit -noprompt

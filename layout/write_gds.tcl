@@ -1,0 +1,3 @@
+load clockphase
+gds write clockphase
+quit -noprompt
