@@ -67,7 +67,7 @@ crossings: netlist
 
 # outside sign-off: power-up from 0 V over 30 mismatch samples at tt and at ff, 85 C, 3.6 V
 powerup-mismatch: netlist
-	signoff sim benches/powerup_mismatch.toml ramp --samples 30 --out build/powerup_mismatch
+	signoff sim benches/powerup_mismatch.toml ramp --corner tt,ff_hot --samples 30 --out build/powerup_mismatch
 
 test:
 	python3 -m pytest -q tests

@@ -1,6 +1,6 @@
 clock-phase driver power-down: both supply orders, pd released over the clock period and set mid-phase
 .param vdd=1.8 vdda=3.3
-.param tmax=40p
+.param tmax=30p
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/powerdown_stimulus.spice
 

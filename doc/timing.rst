@@ -1,49 +1,130 @@
 Bench times
 ===========
 
-Each bench was run once at tt with ``signoff sim signoff/clockphase.toml BENCH --corner tt
---samples 0`` on the 8-core development machine, with the five benches started together. ngspice
-runs on one thread, so the CPU time of one run is its time on a free core.
+ngspice takes its largest time step (TMAX) from the print step unless the ``.tran`` line gives one,
+so a print step of 10 ps also held every run to 10 ps steps. Each deck now sets its own TMAX through
+``.param tmax``. The step was chosen against the finer reference at tt, ff_cold and ss_cold, so that
+non-overlap moves by at most 5 ps and track error by at most 0.2 mV. Every comparison below was run
+with ``signoff sim CONFIG BENCH --corner CORNER --samples 0 --at tmax=STEP -j 1`` on the schematic
+netlists without wire loads, with the same deck on both sides, on the 8-core development machine
+while other runs shared it. The CPU time is the user time of the whole call.
+
+Step study
+----------
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time
-     - Runs in this call
-     - CPU time
-     - CPU time of one run
-   * - phases
-     - 230 ns at 40 MHz, 118 ns at 80 MHz
-     - 5 (two duties, two duties at 80 MHz, the power run)
-     - 106 s
-     - about 21 s
+     - Reference, chosen step
+     - Corner
+     - Figure at reference step
+     - Figure at chosen step
+     - CPU time, reference and chosen
+   * - phases (5 runs)
+     - 10 ps, 20 ps
+     - tt
+     - 2.4417, 2.4637 ns, 88.5 ps
+     - 2.4437, 2.4650 ns, 88.2 ps
+     - 249 s, 142 s
+   * -
+     -
+     - ff_cold
+     - 1.9076, 1.9266 ns, 55.8 ps
+     - 1.9099, 1.9288 ns, 55.4 ps
+     - 246 s, 142 s
+   * -
+     -
+     - ss_cold
+     - 3.3931, 3.4064 ns, 106.6 ps
+     - 3.3939, 3.4073 ns, 106.3 ps
+     - 271 s, 142 s
    * - function
-     - 1.71 us
-     - 1
-     - 174 s
-     - 174 s
-   * - ron
-     - 185 ns
-     - 1
-     - 21 s
-     - 21 s
-   * - flip
-     - 13 steps of 24 ns
-     - 1
-     - 15 s
-     - 15 s
+     - 10 ps, 20 ps
+     - tt
+     - 3.1196 mV, 2.2341 ns
+     - 3.1185 mV, 2.2355 ns
+     - 343 s, 180 s
+   * -
+     -
+     - ff_cold
+     - 2.3554 mV, 1.7633 ns
+     - 2.3447 mV, 1.7664 ns
+     - 324 s, 182 s
+   * -
+     -
+     - ss_cold
+     - 2.3197 mV, 3.0006 ns
+     - 2.3073 mV, 3.0017 ns
+     - 352 s, 188 s
+   * - pulses
+     - 10 ps, 20 ps
+     - tt
+     - 2.2371 ns
+     - 2.2386 ns
+     - 465 s, 233 s
+   * -
+     -
+     - ff_cold
+     - 1.7656 ns
+     - 1.7675 ns
+     - 255 s, 138 s
+   * -
+     -
+     - ss_cold
+     - 3.0055 ns
+     - 3.0059 ns
+     - 346 s, 171 s
    * - powerdown
-     - 5.96 us
-     - 1
-     - 284 s
-     - 284 s
+     - 20 ps, 30 ps
+     - tt
+     - 2.2384 ns, 0.0092 %
+     - 2.2403 ns, 0.0092 %
+     - 568 s, 353 s
+   * -
+     -
+     - ff_cold
+     - 1.7675 ns, 0.0080 %
+     - 1.7682 ns, 0.0080 %
+     - 559 s, 336 s
+   * -
+     -
+     - ss_cold
+     - 3.0058 ns, 0.0071 %
+     - 3.0075 ns, 0.0071 %
+     - not recorded, 371 s
+   * - powerup (6 runs)
+     - 10 ps, 20 ps
+     - tt
+     - 2.2367 ns
+     - 2.2386 ns
+     - 398 s, 213 s
+   * -
+     -
+     - ff_cold
+     - 1.7655 ns
+     - 1.7675 ns
+     - 381 s, 220 s
+   * -
+     -
+     - ss_cold
+     - 3.0048 ns
+     - 3.0057 ns
+     - 397 s, 233 s
 
-A whole ``signoff run`` makes 121 phases runs (four at each corner, the power run at tt and 100
-mismatch samples at ff_cold), 5 function runs, 5 powerdown runs, one ron run and 100 flip samples.
-That is about 105 minutes of CPU time. The plan's hand estimate for these runs was 10 to 20 minutes of
-wall time on 8 cores.
+The phases figures are the least and largest non-overlap and the skew, at 45 % duty. The phases runs
+were made before the estimated wire loads were dropped from the assembly, the others after, so the
+two groups differ by about 0.2 ns. Coarser steps were tried first. With 30 ps the largest
+non-overlap of phases moved by 5.2 ps at tt and 7.6 ps at ff_cold, with 50 ps by up to 17 ps, and
+with 40 ps the powerdown bench moved by 8.7 ps at ff_cold. A tighter relative tolerance (1e-4) or
+truncation tolerance (trtol of 1) at 50 ps left the non-overlap error at about 10 ps, so the step
+itself sets it. The flip bench steps at 30 ps, which gave the same flip supplies to 0.1 mV at
+ss_cold and fs_cold as 10 ps.
 
-The whole of ``.ci/run`` on a clean clone of commit 48ed016 took 1016 s (17 minutes) of wall time on
-the same machine, of which the sign-off run took 1001 s. The runs of all benches share the 8 cores, so
-the longest single run, a powerdown run at a slow corner, sets a floor of about 5 minutes.
+KLU, which ngspice takes with ``.option klu``, ran an extracted phases run in 68 s of CPU time
+against 83 s for the default solver, and its figures agreed within 0.01 ps.
+
+Whole run
+---------
+
+@@CI@@
