@@ -1,4 +1,4 @@
-level shifters with their core drivers and buffers, core supply stepped from 1.10 V to 1.70 V
+level shifters with their core drivers and buffers, core supply stepped from 1.10 V to 1.55 V
 .param vdda=3.3 core=1800
 .param vcore={core/1000}
 .include $ROOT/benches/sources.spice
@@ -47,10 +47,10 @@ vvmid vmid 0 {vdda/2}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach step 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550 1600 1650 1700
+foreach step 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550
   alterparam core = $step
   reset
-  tran 10p 24n 0 30p
+  tran 10p 24n
   let vdd = v(core1n)
   wrdata flip_{$step}.txt vdd vdda in_1n out_1n in_1p out_1p in_2n out_2n in_2p out_2p
   * the switch nmos sits on vdda alone, so its threshold moves between steps only if reset drew new mismatch

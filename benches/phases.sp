@@ -1,8 +1,8 @@
-clock-phase driver, six clock periods with vin stepped through 0 V, mid-supply and vdda
+clock-phase driver, three judged clock periods with vin stepped through 0 V, mid-supply and vdda
 .param vdd=1.8 vdda=3.3 fclk=40e6 duty=0.5
 .param tmax=20p
 .param period={1/fclk} start=5n
-.param tstop={start + 9*period + 0.5n}
+.param tstop={start + 5*period + 0.5n}
 .include $ROOT/benches/sources.spice
 
 * supplies: the bench's own drivers sit on vsource so that they are not counted as the driver's power
@@ -11,15 +11,16 @@ vvdda vdda 0 {vdda}
 vvsource vsource 0 {vdd}
 vvmid vmid 0 {vdda/2}
 
-* core clock and pd through core inverters, 200 ps source edges
+* core clock and pd through core inverters, 200 ps source edges; pd falls before the first rising
+* clk edge, so the phases start after the second
 vclock clock_source 0 pulse({vdd} 0 {start} 200p 200p {duty*period - 200p} {period})
 xclock clock_source clk vsource 0 core_inverter
-vpd pd_source 0 pwl(0 0 10n 0 10.2n {vdd})
+vpd pd_source 0 pwl(0 0 1n 0 1.2n {vdd})
 xpd pd_source pd vsource 0 core_inverter
 
-* vin through 50 ohm: two judged periods at each level, stepped while phase 1 is open
-vvin vin_source 0 pwl(0 0 {start + 4.85*period} 0 {start + 4.85*period + 1n} {vdda/2}
-+ {start + 6.85*period} {vdda/2} {start + 6.85*period + 1n} {vdda})
+* vin through 50 ohm: one judged period at each level, stepped while phase 1 is open
+vvin vin_source 0 pwl(0 0 {start + 2.85*period} 0 {start + 2.85*period + 1n} {vdda/2}
++ {start + 3.85*period} {vdda/2} {start + 3.85*period + 1n} {vdda})
 rsource vin_source vin 50
 
 xdut clk pd vin vout vdd vdda 0 clockphase

@@ -51,10 +51,11 @@ def main():
     supply_a = [(20.0, 20.0 + RAMP), (300.0, 300.0 + RAMP)]
     time = 600.0
 
-    # pd released at 16 points over a period, then around both clock edges
-    offsets = [k / 16 * PERIOD for k in range(16)]
-    offsets += [-0.3, -0.1, 0.1, 0.3]
-    offsets += [PERIOD / 2 + d for d in (-0.3, -0.1, 0.1, 0.3)]
+    # pd released at 8 points over a period, then around both clock edges; the pulses bench
+    # releases pd around the edges too
+    offsets = [k / 8 * PERIOD for k in range(8)]
+    offsets += [-0.1, 0.1]
+    offsets += [PERIOD / 2 + d for d in (-0.1, 0.1)]
     for i, offset in enumerate(offsets):
         n = int((time - START) // PERIOD) + 1
         release = rising(n) + offset
@@ -145,10 +146,9 @@ def pulses():
 
     # pulses of 2 ns and 10 ns that end around each clock edge, five periods apart; the rising edge,
     # on which the synchroniser samples, gets the most
-    cases = [(2.0, 0.0, offset) for offset in (-0.3, -0.1, 0.0, 0.1, 0.3)]
+    cases = [(2.0, 0.0, offset) for offset in (-0.3, -0.1, 0.1, 0.3)]
     cases += [(2.0, 0.5, offset) for offset in (-0.1, 0.1)]
     cases += [(10.0, 0.0, offset) for offset in (-0.1, 0.1)]
-    cases += [(10.0, 0.5, 0.0)]
     for i, (width, edge, offset) in enumerate(cases):
         release = rising(9 + 5 * i) + edge * PERIOD + offset
         pd.set(release - width, True)

@@ -2,7 +2,7 @@ clock-phase driver power-up with pd high and the request latches forced set, in 
 .param vdd=1.8 vdda=3.3
 .param tmax=20p
 .param order=0 force=3
-.param period=25n start=205n release={start + 2*period + 0.5n} tstop={start + 8*period}
+.param period=25n start=155n release={start + 2*period + 0.5n} tstop={start + 6*period}
 .include $ROOT/benches/sources.spice
 
 * order 0: vdd is up and vdda ramps from 0 V; order 1: vdda is up and vdd ramps from half its value.

@@ -124,3 +124,24 @@ The top layout script rewrote the leaf cells
 ``writeall force`` in the top cell's script wrote every loaded cell again, and the kit's device
 cells lost half of their grid on the way, which gave 918 poly width errors in the phase generator
 alone. The top script now saves only itself and the capacitor.
+
+PMOS gates below half of vdda early in the power-up ramp
+--------------------------------------------------------
+
+On the extracted netlist at ss_cold the powerdown bench read an overlap of 3.69 ns while vdda
+ramped ahead of vdd (signoff run of commit 722f382). At 1.5 V of vdda, where the measurement starts
+to judge the gates, both PMOS gates sat near 0.64 V, just under half of vdda, because no stage of
+the buffers conducts yet. The first-stage output of gate_buffer_p floated up with vdda and half
+opened the output NMOS. Neither switch conducted, but both counted as on. A 3/1 um NMOS capacitor
+from that node to vss in gate_buffer_p now holds it low while vdda ramps, so the PMOS gates stay at
+0.87 V at 1.5 V and reach vdda from 1.6 V (ramp bench on the extracted netlist at ss_cold, both
+orders). The capacitor also slows the turn-on of the PMOS gate, which cut the largest skew at ss_hot
+from 237 ps to 139 ps.
+
+A coarse step in the flip bench read as mismatch drawn anew
+-----------------------------------------------------------
+
+With a largest step of 30 ps, the threshold of the switch NMOS that the flip bench reads after every
+supply step moved by 0.02 to 0.03 mV in 30 of 100 samples at ss_cold and 21 at fs_cold, and the
+measurement refused those samples (signoff run of commit 722f382). The flip bench keeps the 10 ps
+step, at which the threshold does not move.

@@ -44,7 +44,7 @@ set switch_outer [expr {$switch_inner + $switch_width}]
 set buffer_bottom $switch_height
 set buffer_height 20.7
 set buffer_n_width 9.75
-set buffer_p_width 7.6
+set buffer_p_width 11.45
 set buffer_n_left [expr {-$switch_outer - 1.5}]
 set buffer_p_left [expr {$buffer_n_left + $buffer_n_width}]
 set shifter_bottom [expr {$buffer_bottom + $buffer_height}]

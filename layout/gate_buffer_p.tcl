@@ -15,7 +15,7 @@ proc drain_vias {name y1 y2} {
 # frame, the same in both gate buffers so that the pair abuts with rails and wells in line
 set left 0.33
 set top 20.7
-set width 7.6
+set width 11.45
 set rail 0.9
 set ring_edge 0.4
 set well_bottom 8.76
@@ -85,6 +85,25 @@ foreach {name type total nf offset glc grc} $devices {
     }
 }
 
+# power-up capacitor in a column of its own, gate on first, drain and source on vss
+set cap_w 3.0
+set cap_l 1.0
+set cap_x [expr {$left + 8.51}]
+set cap_diff_bottom [expr {$ring_edge + 0.8}]
+set cap_diff_top [expr {$cap_diff_bottom + $cap_w}]
+set cap_gate_y1 [expr {$cap_diff_top + 0.16}]
+set cap_gate_y2 [expr {$cap_diff_top + 0.39}]
+set cap_half_width [expr {$cap_l / 2.0 + 0.22 + 0.16 + 0.815}]
+set layout [magic::gencell_makecell $nfet w $cap_w l $cap_l nf 1 topc 1 botc 0 glc 1 grc 1]
+place M5 $layout $cap_x [expr {$ring_edge + $cap_w / 2.0 + 0.955}]
+rect viali [expr {$cap_x - $cap_half_width + 0.3}] [expr {$ring_edge + 0.06}] \
+    [expr {$cap_x + $cap_half_width - 0.3}] [expr {$ring_edge + 0.23}]
+foreach dx [list [expr {-$cap_l / 2.0 - 0.22}] [expr {$cap_l / 2.0 + 0.22}]] {
+    set sx [expr {$cap_x + $dx}]
+    rect metal1 [expr {$sx - 0.16}] 0 [expr {$sx + 0.16}] $cap_diff_top
+}
+rect metal1 [expr {$cap_x - 0.23}] $cap_gate_y1 [expr {$cap_x + 0.23}] $cap_gate_y2
+
 # nwell over the pmos row, out to the cell edges
 rect nwell 0 $well_bottom $width $top
 
@@ -113,6 +132,10 @@ rect metal2 [expr {$first_x - 0.15}] $bottom1 [expr {$first_x + 0.15}] [expr {$t
 lassign $geometry(M3) x3 bottom3 top3 gate3 gate3_top
 lassign $geometry(M4) x4 bottom4 top4 gate4 gate4_top
 rect metal1 [expr {$x4 - 0.625}] $gate3 [expr {$x4 + 0.625}] $gate4_top
+
+# first over to the power-up capacitor's gate, clear of the output stage's drain strips
+rect metal1 [expr {$cap_x - 0.23}] $cap_gate_y1 [expr {$cap_x + 0.23}] [expr {$gate3 + 0.23}]
+rect metal1 [expr {$x4 + 0.625}] $gate3 [expr {$cap_x + 0.23}] [expr {$gate3 + 0.23}]
 set via_x [expr {$x4 - 1.305}]
 set via_y [expr {$gate4_top - 0.32}]
 rect metal1 [expr {$via_x - 0.16}] $via_y [expr {$via_x + 0.16}] $gate4_top

@@ -28,3 +28,8 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1200 -340 0 0 {name=M4 W=32 L=0.5 nf=4 mult
 C {devices/lab_pin.sym} 1180 -340 0 0 {name=l10 lab=first}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l12 lab=out}
+T {3/1 mos capacitor: holds first low while vdda ramps, so the output pmos keeps gkp off the switch} 2140 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2100 -160 0 0 {name=M5 W=3 L=1 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -160 0 0 {name=l13 lab=first}
+C {devices/lab_pin.sym} 2120 -190 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l15 lab=vss}
