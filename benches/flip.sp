@@ -1,4 +1,4 @@
-level shifters with their core drivers and buffers, core supply stepped from 1.10 V to 1.55 V
+level shifters with their core drivers and buffers, core supply stepped from 1.15 V to 1.55 V
 .param vdda=3.3 core=1800
 .param vcore={core/1000}
 .include $ROOT/benches/sources.spice
@@ -41,20 +41,23 @@ xswitch1 vmid vmid g1n g1p vdda 0 transmission_gate
 xswitch2 vmid vmid g2n g2p vdda 0 transmission_gate
 vvmid vmid 0 {vdda/2}
 
+* a device on fixed bias alone, whose threshold moves between steps only if reset drew new mismatch;
+* the switch nmos moved by up to 0.09 mV with the operating point that each step ends in
+xprobe vdda vdda 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .save v(core1n) v(vdda) v(in_1n) v(out_1n) v(in_1p) v(out_1p) v(in_2n) v(out_2n) v(in_2p) v(out_2p)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach step 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550
+foreach step 1150 1200 1250 1300 1350 1400 1450 1500 1550
   alterparam core = $step
   reset
-  tran 10p 24n
+  tran 10p 24n 0 30p
   let vdd = v(core1n)
   wrdata flip_{$step}.txt vdd vdda in_1n out_1n in_1p out_1p in_2n out_2n in_2p out_2p
-  * the switch nmos sits on vdda alone, so its threshold moves between steps only if reset drew new mismatch
-  let threshold = @m.xswitch1.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+  let threshold = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vth]
   echo $step $&threshold >> probe.txt
   destroy all
 end

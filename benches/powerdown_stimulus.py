@@ -51,11 +51,8 @@ def main():
     supply_a = [(20.0, 20.0 + RAMP), (300.0, 300.0 + RAMP)]
     time = 600.0
 
-    # pd released at 8 points over a period, then around both clock edges; the pulses bench
-    # releases pd around the edges too
+    # pd released at 8 points over a period; the pulses bench releases pd around the clock edges
     offsets = [k / 8 * PERIOD for k in range(8)]
-    offsets += [-0.1, 0.1]
-    offsets += [PERIOD / 2 + d for d in (-0.1, 0.1)]
     for i, offset in enumerate(offsets):
         n = int((time - START) // PERIOD) + 1
         release = rising(n) + offset

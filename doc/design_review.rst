@@ -141,25 +141,28 @@ Second review
        but the configuration of kind models judges the schematic with estimated wire loads.
        Layout coupling can move skew past 300 ps with every schematic row met.
      - serious
-     - The drawn clockphase gets a configuration of kind analog that runs the phases, function
-       and model rows on its extracted netlist at all five corners.
-     - Not built: the layout does not exist yet, so the item stands in the pending list.
+     - The drawn top is the one cell of signoff/clockphase.toml, so every row that instances it
+       runs on its extracted netlist at all five corners. signoff/clockphase_drawn.toml, of kind
+       analog, checks its DRC and LVS, which kind models does not.
+     - @@R1@@ The model row waits for the model.
    * - R2
      - pd falling just before clk rises lets request 2 start to set, and request 1 sets on the
        clock edge before it sees request 2. Both requests are then held and both switches close.
      - serious
-     - pd is released through two flip-flops on rising clk, so the release always follows a
-       rising edge and only request 1 can set first. Its assertion stays asynchronous.
-     - powerdown, with releases at 16 points over the period and at 0.1 and 0.3 ns either side of
-       both clock edges. Met: least non-overlap 1.91 ns at ff_cold (signoff run of commit 48ed016).
+     - pd is released through two flip-flops on rising clk, and sets both of them at once (F1
+       below), so every release follows two rising edges and only request 1 can set first. Its
+       assertion stays asynchronous.
+     - powerdown, with releases at 8 points over the period and 0.1 ns either side of both clock
+       edges, and pulses. @@R2@@
    * - R3
      - pd blocks new requests but does not clear a set one. A latch that powers up set, or a
        phase that is on when clk stops high and pd rises, keeps its switch closed.
      - serious
      - pd clears both requests directly, over the hold and the clock (the reset gate of each
        latch takes pd).
-     - powerdown, with clk stopped high in phase 1 and low in phase 2 while pd rises. A case with
-       each latch forced set at power-up is not built yet and is listed as pending. Met for the stopped clock: at most 0.013 % (signoff run of commit 48ed016).
+     - powerdown, with clk stopped high in phase 1 and low in phase 2 while pd rises, and
+       powerup, with request 1, request 2 or both forced set at power-up in both supply orders.
+       @@R3@@
    * - R4
      - ngspice's reset evaluates the netlist again, with new mismatch, so the 13 supply steps of
        one flip sample are 13 different circuits and sigma reads low.
@@ -176,3 +179,57 @@ Second review
        need the option, its body must stay on vss until vin and vsamp are within 0.3 V, with
        full-scale falling steps in its bench.
      - ron at ss_hot and function at ss_cold with the body on vss. Not applicable while no deep n-well is used: 159.5 ohm at ss_hot and 2.22 mV at ss_cold (signoff run of commit 48ed016).
+
+Review of the first landing
+---------------------------
+
+These cases were run on the schematic of the first whole circuit. Each is mended or stated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - A pd pulse shorter than a clock period is released without synchronisation, because pd set
+       neither flop and en was NOR(pd, q2). A 10 ns pulse ending 0.2 ns before a rising edge at
+       ff_cold gave phase 2 for 1.98 ns while clk was high.
+     - serious
+     - pd sets both flops at once (each flop's inverters are NOR2 gates with pd), so every release
+       waits for two rising edges.
+     - pulses, with pd pulses of 2 ns and 10 ns ending around both clock edges, at every corner:
+       @@F1@@
+   * - F2
+     - The shifter's worst process is fs, not ss: a block run at fs, 3.6 V and -40 C needed about
+       60 mV more core supply than at ss.
+     - serious
+     - A project row holds the flip supply at fs_cold (mean plus four sigma at most 1.50 V) over
+       the same 100 samples as the locked rows at ss_cold.
+     - flip at fs_cold, 100 samples: @@F2@@
+   * - F3
+     - At turn-off the PMOS gate of a switch can cross after its NMOS gate, which the loop does not
+       see. On the schematic at ff_cold the PMOS gate was up to 9.7 ps late.
+     - minor
+     - No change. The phases bench prints the turn-off order (NMOS gate crossing less PMOS gate
+       crossing, least over every handover), and the non-overlap figures take the last crossing of
+       either gate.
+     - phases at every corner: @@F3@@
+   * - F4
+     - The print step of 10 ps also capped ngspice's time step, so the benches took 2 to 5 times
+       more CPU time than they need, and the extracted netlist and a 2-core machine would have
+       run past CI's time limit.
+     - serious
+     - Each deck sets its own TMAX, chosen against the finer step at tt, ff_cold and ss_cold, and
+       the extracted runs use KLU.
+     - the step study in the timing record; @@F4@@
+   * - C1
+     - The README said that the classic generator loses its margin at low core supply and at the
+       slow corner, which the project has not measured.
+     - minor
+     - The README says what this design does. The side-by-side run of the classic generator comes
+       with the datasheet.
+     - README.

@@ -138,10 +138,13 @@ from that node to vss in gate_buffer_p now holds it low while vdda ramps, so the
 orders). The capacitor also slows the turn-on of the PMOS gate, which cut the largest skew at ss_hot
 from 237 ps to 139 ps.
 
-A coarse step in the flip bench read as mismatch drawn anew
------------------------------------------------------------
+The flip bench's probe moved with its operating point
+------------------------------------------------------
 
-With a largest step of 30 ps, the threshold of the switch NMOS that the flip bench reads after every
-supply step moved by 0.02 to 0.03 mV in 30 of 100 samples at ss_cold and 21 at fs_cold, and the
-measurement refused those samples (signoff run of commit 722f382). The flip bench keeps the 10 ps
-step, at which the threshold does not move.
+The flip bench reads the threshold of the switch NMOS after every supply step, and the measurement
+refuses a sample in which it moves, because that means mismatch drawn anew. With a largest step of
+30 ps it moved by 0.02 to 0.03 mV in 30 of 100 samples at ss_cold and 21 at fs_cold (signoff run of
+commit 722f382), and even at 10 ps by up to 0.09 mV in 5 samples at fs_cold (signoff run of commit
+0f3ba1b), with the operating point that each step ends in. A new mismatch draw moves it by about
+1 mV. The bench now reads a device of its own whose terminals sit on fixed sources, whose threshold
+stayed the same to six digits over every step of the worst of those samples at 30 ps.
