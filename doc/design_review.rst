@@ -144,7 +144,7 @@ Second review
      - The drawn top is the one cell of signoff/clockphase.toml, so every row that instances it
        runs on its extracted netlist at all five corners. signoff/clockphase_drawn.toml, of kind
        analog, checks its DRC and LVS, which kind models does not.
-     - @@R1@@ The model row waits for the model.
+     - Met: every locked row but model_agreement met at all five corners on the extracted netlist, and DRC, LVS and extraction of the top passed (signoff run in ``.ci/run`` on a clean clone of commit a007235). The model row waits for the model.
    * - R2
      - pd falling just before clk rises lets request 2 start to set, and request 1 sets on the
        clock edge before it sees request 2. Both requests are then held and both switches close.
@@ -153,7 +153,7 @@ Second review
        below), so every release follows two rising edges and only request 1 can set first. Its
        assertion stays asynchronous.
      - powerdown, with releases at 8 points over the period and 0.1 ns either side of both clock
-       edges, and pulses. @@R2@@
+       edges, and pulses. Met on the extracted netlist: no gate above 0.012 % of vdda while pd was high, least non-overlap after a release 2.50 ns at ff_cold, and every release after two rising edges with phase 1 first (signoff run in ``.ci/run`` on a clean clone of commit a007235).
    * - R3
      - pd blocks new requests but does not clear a set one. A latch that powers up set, or a
        phase that is on when clk stops high and pd rises, keeps its switch closed.
@@ -162,7 +162,10 @@ Second review
        latch takes pd).
      - powerdown, with clk stopped high in phase 1 and low in phase 2 while pd rises, and
        powerup, with request 1, request 2 or both forced set at power-up in both supply orders.
-       @@R3@@
+       Met on the extracted netlist: no gate more than 0.025 % of vdda off its rail while pd was
+       high, and 2.50 ns least non-overlap after release (signoff run in ``.ci/run`` on a clean clone of commit a007235). Over 30 mismatch samples of
+       the power-up from 0 V at tt and at ff, 85 C, 3.6 V on the schematic: 0.011 % and 1.92 ns
+       (``make powerup-mismatch`` on commit a007235).
    * - R4
      - ngspice's reset evaluates the netlist again, with new mismatch, so the 13 supply steps of
        one flip sample are 13 different circuits and sigma reads low.
@@ -202,14 +205,16 @@ These cases were run on the schematic of the first whole circuit. Each is mended
      - pd sets both flops at once (each flop's inverters are NOR2 gates with pd), so every release
        waits for two rising edges.
      - pulses, with pd pulses of 2 ns and 10 ns ending around both clock edges, at every corner:
-       @@F1@@
+       met on the extracted netlist. Every release waited two rising edges, none started with
+       phase 2, and the least non-overlap was 2.50 ns at ff_cold (signoff run in ``.ci/run`` on a clean clone of commit a007235).
    * - F2
      - The shifter's worst process is fs, not ss: a block run at fs, 3.6 V and -40 C needed about
        60 mV more core supply than at ss.
      - serious
      - A project row holds the flip supply at fs_cold (mean plus four sigma at most 1.50 V) over
        the same 100 samples as the locked rows at ss_cold.
-     - flip at fs_cold, 100 samples: @@F2@@
+     - flip at fs_cold, 100 samples: met. Means 1.293 to 1.294 V, sigmas 9.2 to 9.7 mV, mean plus
+       four sigma at most 1.332 V against 1.50 V (signoff run in ``.ci/run`` on a clean clone of commit a007235, on the level shifter's schematic).
    * - F3
      - At turn-off the PMOS gate of a switch can cross after its NMOS gate, which the loop does not
        see. On the schematic at ff_cold the PMOS gate was up to 9.7 ps late.
@@ -217,7 +222,10 @@ These cases were run on the schematic of the first whole circuit. Each is mended
      - No change. The phases bench prints the turn-off order (NMOS gate crossing less PMOS gate
        crossing, least over every handover), and the non-overlap figures take the last crossing of
        either gate.
-     - phases at every corner: @@F3@@
+     - phases at every corner: stated, not restored. On the extracted netlist the PMOS gate
+       crossed last by up to 37.7 ps at ff_cold, 26.5 ps at tt, 13.5 ps at ss_cold and 5.5 ps at
+       fs_cold; at ss_hot the NMOS gate was last by 11.1 ps (signoff run in ``.ci/run`` on a clean clone of commit a007235). The timing record has
+       the table.
    * - F4
      - The print step of 10 ps also capped ngspice's time step, so the benches took 2 to 5 times
        more CPU time than they need, and the extracted netlist and a 2-core machine would have
@@ -225,7 +233,8 @@ These cases were run on the schematic of the first whole circuit. Each is mended
      - serious
      - Each deck sets its own TMAX, chosen against the finer step at tt, ff_cold and ss_cold, and
        the extracted runs use KLU.
-     - the step study in the timing record; @@F4@@
+     - the step study in the timing record; met. The whole ``.ci/run`` took 30 min 14 s on 8
+       cores and 220 CPU minutes, about 110 minutes on 2 cores (signoff run in ``.ci/run`` on a clean clone of commit a007235).
    * - C1
      - The README said that the classic generator loses its margin at low core supply and at the
        slow corner, which the project has not measured.

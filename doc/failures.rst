@@ -84,18 +84,20 @@ steps drew new mismatch: the threshold of one untouched device moved by about 1 
 Under ``signoff sim`` it stays the same within a sample. The flip bench records that threshold at
 every step, and the measurement fails a sample in which it moves.
 
-Phase 1 late at 80 MHz and the slow corners
--------------------------------------------
+Phase 1 late at 80 MHz
+----------------------
 
-The stretch row at 80 MHz gave no figure at ss_hot and ss_cold, and at fs_cold with 55 % duty
-(signoff run of commit 48ed016). There phase 1 first crosses after clk has fallen, because the
-off-going phase's turn-off (3.2 to 3.6 ns from the clock edge at 40 MHz) and the non-overlap
-(3.3 to 3.4 ns) outlast the high time of 5.6 to 6.9 ns, and the measurement refuses a phase outside
-its half period. Read without the clock anchor, as the power-down bench reads its gates, the same
-waveforms keep at least 2.87 ns between the phases. A
-shorter loop at the slow corners would cut the margin at ff_cold, where the least non-overlap is
-1.91 ns. The row is a stretch row and stays open in the pending list. No attempt to meet it has been
-made yet.
+On the schematic with estimated wire loads the stretch row at 80 MHz gave no figure at ss_hot and
+ss_cold, and at fs_cold with 55 % duty (signoff run of commit 48ed016). There phase 1 first crosses
+after clk has fallen, because the off-going phase's turn-off (3.2 to 3.6 ns from the clock edge at
+40 MHz) and the non-overlap (3.3 to 3.4 ns) outlast the high time of 5.6 to 6.9 ns, and the
+measurement refuses a phase outside its half period. On the extracted netlist the non-overlap is
+3.24 ns at tt and 4.65 ns at ss_cold, against 2.20 ns and 2.96 ns on the schematic without wire
+loads, and the row gives a figure at ff_cold alone (2.46 ns), with none at tt, ss_hot, ss_cold and
+fs_cold (signoff run of commit a007235). On the schematic without wire loads it gives a figure at
+tt, ff_cold and fs_cold (``make schematic`` on commit a007235).
+A shorter loop at the slow corners would cut the margin at ff_cold. The row is a stretch row and
+stays open in the pending list. No attempt to meet it has been made yet.
 
 A short pd pulse skipped the release synchroniser
 -------------------------------------------------

@@ -127,4 +127,82 @@ against 83 s for the default solver, and its figures agreed within 0.01 ps.
 Whole run
 ---------
 
-@@CI@@
+The whole ``.ci/run`` on a clean clone of commit a007235, with every row on the extracted netlist,
+took 30 min 14 s of wall time on the 8-core development machine and 220 CPU minutes (218 min user,
+2.4 min system); signoff's spec stage took 29 minutes (1742 s) of the wall time. Each ngspice run takes one
+thread, so a 2-core machine needs about 110 minutes, close to CI's limit of 120 minutes. The longest
+single run took 493 s (powerdown), so the run count and not the longest run sets that time.
+
+The time of each bench is the sum over its runs, taken from the run folders of the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Longest run
+   * - phases (10 at 40 MHz, 10 at 80 MHz, 100 mismatch samples, 1 for power)
+     - 121
+     - 72.6
+     - 56 s
+   * - powerdown
+     - 5
+     - 38.9
+     - 493 s
+   * - flip (ss_cold and fs_cold, 100 samples each)
+     - 200
+     - 34.0
+     - 13 s
+   * - function
+     - 5
+     - 32.0
+     - 414 s
+   * - powerup (forced latches)
+     - 30
+     - 26.9
+     - 64 s
+   * - pulses
+     - 5
+     - 15.9
+     - 201 s
+   * - ron
+     - 1
+     - 1.3
+     - 77 s
+   * - level_shifter (shifter_rise)
+     - 5
+     - 0.9
+     - 14 s
+   * - phases of the drawn configuration
+     - 3
+     - 0.9
+     - 19 s
+
+Turn-off order
+--------------
+
+The phases bench prints the turn-off order of each switch: its NMOS gate's crossing less its PMOS
+gate's crossing, the least over every handover. A negative figure means that the PMOS gate crossed
+last, which the loop does not see; the non-overlap figures take the last crossing of either gate,
+so they hold either way. On the extracted netlist (signoff run in ``.ci/run`` of commit a007235)
+the least figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_cold
+   * - NMOS less PMOS crossing
+     - -26.5 ps
+     - +11.1 ps
+     - -13.5 ps
+     - -37.7 ps
+     - -5.5 ps
+
+The worst case is the PMOS gate 38 ps after its NMOS gate at ff_cold, about 1.5 % of the least
+non-overlap there (2.46 ns).
