@@ -10,7 +10,7 @@ STIMULI = benches/powerdown_stimulus.spice benches/pulses_stimulus.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout picture typical schematic blocks crossings powerup-mismatch test signoff clean
+.PHONY: all netlist layout picture typical schematic blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
 
 all: netlist layout
 
@@ -68,6 +68,27 @@ crossings: netlist
 # outside sign-off: power-up from 0 V over 30 mismatch samples at tt and at ff, 85 C, 3.6 V
 powerup-mismatch: netlist
 	signoff sim benches/powerup_mismatch.toml ramp --corner tt,ff_hot --samples 30 --out build/powerup_mismatch
+
+# outside sign-off: clockphase beside the classic generator on the schematic, into doc/classic.csv and doc/classic.png
+classic: netlist build/netlist/classic_generator.spice
+	python3 benches/classic.py
+
+# outside sign-off: the model's delays at every corner from the loop bench, then the model over clock
+# frequency and duty, into doc/model_sweep.csv and doc/model_sweep.png
+model-sweep: netlist layout
+	$(SIM) loop --samples 0 --out build/model -j 2
+	python3 model/sweep.py --parameters 'build/model/spec/loop/{corner}/parameters.json'
+
+# datasheet curves: switch gates at tt on the extracted netlist, flip supply over 100 mismatch samples
+plots: netlist layout
+	$(SIM) phases --corner tt --samples 0 --at fclk=40e6 --at duty=0.45 --out build/plots/phases
+	python3 doc/plots/gates.py build/plots/phases/spec/phases/tt_duty_0.45_fclk_40000000.0 doc/gates.png
+	$(SIM) flip --corner ss_cold,fs_cold --at vdda=3.6 --out build/plots/flip -j 3
+	python3 doc/plots/flip.py build/plots/flip/spec/flip doc/flip.png ss_cold_vdda_3.6 fs_cold_vdda_3.6
+
+# outside sign-off: .noise of switch 1 at tt against kT/C, in plain ngspice because KLU breaks .noise
+noise: netlist
+	python3 benches/noise.py -j 3
 
 test:
 	python3 -m pytest -q tests

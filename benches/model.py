@@ -1,0 +1,155 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import anchored, loop, model, wiring  # noqa: E402
+from measure.crossings import crossings  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+from measure.waveform import read  # noqa: E402
+
+FREQUENCY = 40e6
+DUTIES = (0.45, 0.55)
+MODEL_CYCLES = 8
+# the whole-circuit deck releases pd before its first rising edge, the model's testbench one period later
+CIRCUIT_SKIP = 2
+MODEL_SKIP = 3
+TOP_NETS = ("clk", "pd", "d1", "d2", "drive1", "drive2", "x1n", "x1p", "x2n", "x2p",
+            "g1n", "g1p", "g2n", "g2p", "vin", "vout", "vsamp")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def instances(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("x") and not words[-1].startswith("sky130_fd_pr__"):
+            found[words[0]] = words[-1]
+    if not found:
+        raise MeasureError(f"{path}: no leaf instance")
+    return found
+
+
+def write_wiring(directory, netlist):
+    capacitance = wiring.net_capacitance(netlist)
+    missing = [net for net in TOP_NETS if net not in capacitance]
+    if missing:
+        raise MeasureError(f"{netlist}: no net {', '.join(missing)}")
+    lines = [f".param wire_{net}={capacitance[net]:.6g}" for net in TOP_NETS]
+    for instance, cell in instances(ROOT / "spice" / "clockphase.spice").items():
+        lines.append(wiring.annotated(ROOT / "build" / "netlist" / f"{cell}.spice", cell, instance, capacitance))
+    path = directory / "wiring.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck(template, directory, includes, parameters=()):
+    # ngspice keeps the last value of a parameter, so the corner's and the run's own come after the deck's
+    text = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    lines = body.splitlines()
+    if ".control" not in lines:
+        raise MeasureError(f"{template}: no .control section")
+    header = Path(includes[0]).read_text().splitlines()
+    settings = [line for line in header if line.startswith(".param ")] + list(parameters)
+    at = lines.index(".control")
+    lines[at:at] = settings
+    path = directory / template
+    path.write_text("\n".join([title, *(f".include {path}" for path in includes), *lines]) + "\n")
+    return path
+
+
+def simulate(path, output):
+    log = path.with_suffix(".log")
+    output.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "Error" in text or not output.is_file():
+        raise MeasureError(f"ngspice failed on {path} (exit {status}); see {log}")
+
+
+def check_duty(waveform, duty):
+    clock = crossings(waveform.time, waveform["clk"], 0.5 * waveform["vdd"])
+    rises, falls = clock.rising(), clock.falling()
+    period = float(rises[-1] - rises[-2])
+    high = float(falls[falls > rises[-2]][0] - rises[-2])
+    if abs(high / period - duty) > 0.01 or abs(period * FREQUENCY - 1) > 0.001:
+        raise MeasureError(f"the circuit ran at duty {high / period:.3f} and period {period:.4g} s")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block delays, the model and the whole circuit")
+    parser.add_argument("--model-only", action="store_true", help="skip the whole-circuit runs")
+    arguments = parser.parse_args()
+
+    directory = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    (directory / ".spiceinit").write_text("set num_threads=1\n")
+
+    # block delays from the extracted wiring
+    wires = write_wiring(directory, netlist)
+    blocks = deck("model_blocks.sp", directory, [header, wires])
+    simulate(blocks, directory / "blocks.txt")
+    parameters = loop.delays(read(directory / "blocks.txt", loop.COLUMNS))
+    parameters["vdd"] = float(environment("SIGNOFF_VDD"))
+    parameters["vdda"] = float(environment("SIGNOFF_VDDA"))
+    (directory / "parameters.json").write_text(
+        json.dumps({"corner": environment("SIGNOFF_CORNER"), "parameters": parameters}, indent=1) + "\n")
+
+    # the model at the same points
+    modelled = {}
+    for duty in DUTIES:
+        folder = directory / f"model_{duty}"
+        folder.mkdir(exist_ok=True)
+        waveform, _ = model.simulate(parameters, FREQUENCY, duty, MODEL_CYCLES, folder)
+        for edge, value in loop.handovers(anchored.analyse(waveform, MODEL_SKIP)).items():
+            modelled[f"{duty}_{edge}"] = value
+
+    figures = {
+        "nonoverlap_min_ns": min(modelled.values()) * 1e9,
+        "nonoverlap_max_ns": max(modelled.values()) * 1e9,
+    }
+
+    # the whole extracted circuit
+    if not arguments.model_only:
+        measured = {}
+        for duty in DUTIES:
+            circuit = deck("model_circuit.sp", directory, [header, netlist], [f".param duty={duty}"])
+            output = directory / f"circuit_{duty}.txt"
+            circuit.write_text(circuit.read_text().replace("circuit.txt", output.name))
+            simulate(circuit, output)
+            waveform = read(output, anchored.COLUMNS)
+            check_duty(waveform, duty)
+            for edge, value in loop.handovers(anchored.analyse(waveform, CIRCUIT_SKIP)).items():
+                measured[f"{duty}_{edge}"] = value
+        figures["nonoverlap_error_ps"] = loop.largest_difference(modelled, measured) * 1e12
+        figures["circuit_nonoverlap_min_ns"] = min(measured.values()) * 1e9
+
+    for name, value in parameters.items():
+        if name.endswith("_ps"):
+            figures[name] = value
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

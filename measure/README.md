@@ -18,7 +18,7 @@ BENCH is one of the benches below. DIR is the folder that holds the bench output
 | flip | `flip_<mV>.txt` | vdd, vdda, in_1n, out_1n, in_1p, out_1p, in_2n, out_2n, in_2p, out_2p | vflip_p1n_v, vflip_p1p_v, vflip_p2n_v, vflip_p2p_v |
 | powerdown | `powerdown.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 
-The sign-off configuration runs phases and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
+The sign-off configuration runs phases with `--skip 2` and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
 
 ## Output
 
