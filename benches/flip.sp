@@ -1,4 +1,4 @@
-level shifters with their core drivers and buffers, core supply stepped from 1.15 V to 1.55 V
+level shifters with their core drivers and buffers, core supply stepped from 1.075 V to 1.35 V in 25 mV
 .param vdda=3.3 core=1800
 .param vcore={core/1000}
 .include $ROOT/benches/sources.spice
@@ -51,7 +51,7 @@ xprobe vdda vdda 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach step 1150 1200 1250 1300 1350 1400 1450 1500 1550
+foreach step 1075 1100 1125 1150 1175 1200 1225 1250 1275 1300 1325 1350
   alterparam core = $step
   reset
   tran 10p 24n 0 30p

@@ -48,7 +48,7 @@ set buffer_p_width 11.45
 set buffer_n_left [expr {-$switch_outer - 1.5}]
 set buffer_p_left [expr {$buffer_n_left + $buffer_n_width}]
 set shifter_bottom [expr {$buffer_bottom + $buffer_height}]
-set shifter_height 19.8
+set shifter_height 21.4
 set shifter_width 11.8
 set sense_width 5.1
 # the two shifter outputs sit 1.025 um either side of their buffer inputs, so both bridges match
@@ -56,7 +56,7 @@ set shifter_n_left -36.38
 set shifter_p_left [expr {$shifter_n_left + $shifter_width}]
 set sense_left [expr {$shifter_p_left + $shifter_width}]
 set shifter_top [expr {$shifter_bottom + $shifter_height}]
-set generator_width 83.72
+set generator_width 74.92
 set generator_height 18.5
 set generator_bottom [expr {$shifter_top + 2.8}]
 set generator_left [expr {-$generator_width / 2.0}]
@@ -111,8 +111,8 @@ both metal1 -13.3 11.95 -12.3 12.9
 # vss: bar under the capacitor between the switch rails, spine up to the generator
 rect metal1 [expr {-$switch_inner}] 12.05 $switch_inner 12.8
 set sense_right [expr {$sense_left + $sense_width}]
-set shifter_vss_low [expr {$shifter_bottom + 12.9}]
-set shifter_vss_high [expr {$shifter_bottom + 14.1}]
+set shifter_vss_low [expr {$shifter_bottom + 14.5}]
+set shifter_vss_high [expr {$shifter_bottom + 15.7}]
 rect metal1 $sense_right $shifter_vss_low [expr {-$sense_right}] $shifter_vss_high
 set generator_vss_high [expr {$generator_bottom + 3.0}]
 label_on vss metal1 -1.0 12.05 1.0 $generator_vss_high
@@ -146,7 +146,7 @@ foreach left [list $shifter_n_left $shifter_p_left] {
 
 # d: down-shifter output up to the generator's sense input
 set sense_out [expr {$sense_left + 2.695}]
-set sense_pad [expr {$generator_left + 24.89}]
+set sense_pad [expr {$generator_left + 20.49}]
 set sense_track [expr {$shifter_top + 1.6}]
 both metal2 $sense_out [expr {$shifter_top - 0.2}] [expr {$sense_out + 0.5}] [expr {$sense_track + 0.5}]
 both metal2 $sense_pad $sense_track [expr {$sense_out + 0.5}] [expr {$sense_track + 0.5}]
@@ -197,8 +197,8 @@ label_on g1p metal2 [expr {$pmos_strap - 1.0}] 14.0 [expr {$pmos_strap + 1.0}] 1
 label_on g2p metal2 [expr {-$pmos_strap - 1.0}] 14.0 [expr {-$pmos_strap + 1.0}] 16.0
 label_on vin metal2 [expr {-$switch_outer}] 9.0 [expr {-$switch_outer + 1.2}] $switch_height
 label_on vout metal2 [expr {$switch_outer - 1.2}] 9.0 $switch_outer $switch_height
-label_on clk metal2 [expr {$generator_left + 39.41}] [expr {$generator_top - 0.5}] [expr {$generator_left + 39.91}] $generator_top
-label_on pd metal2 [expr {$generator_left + 25.33}] [expr {$generator_top - 0.5}] [expr {$generator_left + 25.83}] $generator_top
+label_on clk metal2 [expr {$generator_left + 35.01}] [expr {$generator_top - 0.5}] [expr {$generator_left + 35.51}] $generator_top
+label_on pd metal2 [expr {$generator_left + 20.93}] [expr {$generator_top - 0.5}] [expr {$generator_left + 21.43}] $generator_top
 set index 1
 foreach {name class} {clk input pd input vin inout vout inout vdd inout vdda inout vss inout} {
     findlabel $name

@@ -16,10 +16,10 @@ proc via {x y} {
 # frame, rails at the same heights as in level_shifter
 # nothing is drawn in metal1 over the vdda band (y 0 to 0.75), which the top cell uses for a vdda strap
 set width 5.1
-set top 19.8
+set top 21.4
 set center [expr {$width / 2.0}]
-set vss_rail {12.9 14.1}
-set vdd_rail {19.1 19.8}
+set vss_rail {14.5 15.7}
+set vdd_rail {20.7 21.4}
 
 # devices, both with the gate contact below and the guard ring tied on top
 # the pmos well starts just over 0.7 um above the thick oxide around the nmos ring (hvi.5)
@@ -27,8 +27,8 @@ set nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
 set nmos [magic::gencell_makecell $nfet w 1 l 0.5 nf 1 topc 0 botc 1 viagt 100]
 set pmos [magic::gencell_makecell $pfet w 3 l 0.5 nf 1 topc 0 botc 1 viagt 100]
-set y_nmos 11.785
-set y_pmos 16.96
+set y_nmos 13.385
+set y_pmos 18.56
 place M1 $nmos $center $y_nmos
 place M2 $pmos $center $y_pmos
 

@@ -39,7 +39,7 @@ proc drain_vias {name y1 y2} {
 proc buffer_devices {devices} {
     global left top ring_edge pitch geometry nfet pfet
     foreach {name type total nf offset glc grc} $devices {
-        set w [expr {$total / $nf}]
+        set w [expr {double($total) / $nf}]
         set x [expr {$left + $offset}]
         set half_width [expr {$nf * 0.395 + 0.815}]
         if {$type eq "n"} {

@@ -22,12 +22,12 @@ set pitch 0.79
 set nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
 set devices {
-    M1 n 0.42 1 1.21  1 0
-    M3 n 2.5  1 3.36  1 0
+    M1 n 0.8  1 1.21  1 0
+    M3 n 4    1 3.36  1 0
     M5 n 24   4 6.695 1 1
-    M2 p 2    1 1.21  1 0
-    M4 p 18.5 2 3.755 1 1
-    M6 p 16   2 6.695 0 1
+    M2 p 2.5  1 1.21  1 0
+    M4 p 12   2 3.755 1 1
+    M6 p 18   2 6.695 0 1
 }
 
 buffer_devices $devices

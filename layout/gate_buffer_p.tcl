@@ -22,10 +22,10 @@ set pitch 0.79
 set nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
 set devices {
-    M1 n 1  1 1.21  1 1
-    M3 n 8  2 4.545 1 1
-    M2 p 2  1 1.21  1 0
-    M4 p 32 4 4.545 1 1
+    M1 n 2.2 1 1.21  1 1
+    M3 n 12  2 4.545 1 1
+    M2 p 3   1 1.21  1 0
+    M4 p 26  4 4.545 1 1
 }
 
 buffer_devices $devices

@@ -31,33 +31,36 @@ proc both_via {x y} {
 
 # frame, rails at the same heights as in down_shifter
 set width 11.8
-set top 19.8
+set top 21.4
 set center [expr {$width / 2.0}]
 set vdda_rail {0 0.75}
-set vss_rail {12.9 14.1}
-set vdd_rail {19.1 19.8}
+set vss_rail {14.5 15.7}
+set vdd_rail {20.7 21.4}
 
 # columns: pull-up and limiter, input nmos, and the capacitors on the centre line
-# the input nmos sits 0.25 um further out, so that its inner strip lines up with the limiter drain
+# the limiter and the input nmos have the same length, so their inner strips line up
 set xp [expr {$center - 3.3}]
-set xn [expr {$xp - 0.25}]
+set xn $xp
 
 # rows, as device origins (the generator centres each guard ring on its origin)
 # the limiter ring overlaps the top side of the pull-up ring, which has no contacts of its own
-set y_pullup 1.85
-set y_limiter [expr {$y_pullup + 2.47}]
+set pullup_w 2
+set limiter_w 1.2
+set y_pullup [expr {1.35 + $pullup_w / 2.0}]
+set y_limiter [expr {$y_pullup + $pullup_w / 2.0 + 1.67 + $limiter_w / 2.0}]
+set well_top [expr {$y_limiter + $limiter_w / 2.0 + 1.31}]
 set y_pcap 2.1
-set y_input 10.035
-set y_ncap 11.285
-set y_core_n 14.765
-set y_core_p 18.2
+set y_input 11.635
+set y_ncap 12.885
+set y_core_n 16.365
+set y_core_p 19.8
 
 # devices
 set pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
 set nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
-set pullup [magic::gencell_makecell $pfet w 1 l 0.5 nf 1 topc 0 botc 1 gtc 0 viagb 100]
-set limiter [magic::gencell_makecell $pfet w 0.6 l 0.5 nf 1 topc 1 botc 0]
-set input [magic::gencell_makecell $nfet w 4.5 l 1 nf 1 topc 0 botc 1 viagt 100]
+set pullup [magic::gencell_makecell $pfet w $pullup_w l 0.5 nf 1 topc 0 botc 1 gtc 0 viagb 100]
+set limiter [magic::gencell_makecell $pfet w $limiter_w l 0.5 nf 1 topc 1 botc 0]
+set input [magic::gencell_makecell $nfet w 4.5 l 0.5 nf 1 topc 0 botc 1 viagt 100]
 set pcap [magic::gencell_makecell $pfet w 1.5 l 1.5 nf 1 topc 1 botc 0 viagb 100]
 set ncap [magic::gencell_makecell $nfet w 2 l 1.5 nf 1 topc 0 botc 1 viagt 100]
 set core_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 \
@@ -77,7 +80,7 @@ place M9 $pcap $center $y_pcap
 place M10 $ncap $center $y_ncap
 
 # one n-well over the vdda devices, down to the bottom edge where the gate buffer well joins it
-rect nwell [expr {$xp - 1.54}] 0 [expr {[mirror $xp] + 1.54}] [expr {$y_limiter + 1.61}]
+rect nwell [expr {$xp - 1.54}] 0 [expr {[mirror $xp] + 1.54}] $well_top
 
 # rails
 foreach rail [list $vdda_rail $vss_rail $vdd_rail] {
@@ -85,15 +88,15 @@ foreach rail [list $vdda_rail $vss_rail $vdd_rail] {
 }
 
 # sources and capacitor terminals tied to the guard rings in li
-both locali [expr {$xp + 0.31}] [expr {$y_pullup - 0.2}] [expr {$xp + 1.15}] [expr {$y_pullup + 0.56}]
-both locali [expr {$xn - 1.4}] [expr {$y_input - 1.5}] [expr {$xn - 0.56}] [expr {$y_input + 1.5}]
+both locali [expr {$xp + 0.31}] [expr {$y_pullup - $pullup_w / 2.0 + 0.3}] [expr {$xp + 1.15}] [expr {$y_pullup + $pullup_w / 2.0 + 0.06}]
+both locali [expr {$xn - 1.15}] [expr {$y_input - 1.5}] [expr {$xn - 0.31}] [expr {$y_input + 1.5}]
 both locali [expr {$center - 1.65}] [expr {$y_pcap - 0.8}] [expr {$center - 0.81}] [expr {$y_pcap + 0.45}]
 both locali [expr {$center - 1.65}] [expr {$y_ncap - 0.7}] [expr {$center - 0.81}] [expr {$y_ncap + 1.0}]
 rect locali [expr {$center - 0.875}] $y_core_n [expr {$center - 0.135}] [expr {$y_core_n + 0.31}]
 rect locali [expr {$center - 0.875}] [expr {$y_core_p - 0.5}] [expr {$center - 0.135}] [expr {$y_core_p + 0.15}]
 
 # stack node between pull-up and limiter
-both metal1 [expr {$xp - 0.51}] [expr {$y_pullup + 0.68}] [expr {$xp - 0.28}] [expr {$y_limiter - 0.48}]
+both metal1 [expr {$xp - 0.51}] [expr {$y_pullup + $pullup_w / 2.0 + 0.18}] [expr {$xp - 0.28}] [expr {$y_limiter - $limiter_w / 2.0 - 0.18}]
 
 # out_b and out columns from limiter drain to input nmos drain
 set drain_x [expr {$xp + 0.395}]
@@ -105,21 +108,21 @@ both metal2 [expr {$drain_x - 0.13}] $limiter_drain [expr {$drain_x + 0.13}] $in
 
 # in and in_b columns to the limiter and input nmos gates
 set gate_x [expr {$xp - 0.1}]
-set limiter_gate [expr {$y_limiter + 0.44}]
+set limiter_gate [expr {$y_limiter + $limiter_w / 2.0 + 0.14}]
 set input_gate [expr {$y_input - 2.37}]
-set gate_link 13.5
+set gate_link 15.1
 both_via $gate_x $limiter_gate
 both_via $gate_x $input_gate
-set in_b_link 16.3
+set in_b_link 17.9
 rect metal2 [expr {$gate_x - 0.13}] [expr {$limiter_gate - 0.16}] [expr {$gate_x + 0.13}] [expr {$gate_link + 0.13}]
 rect metal2 [expr {[mirror $gate_x] - 0.13}] [expr {$limiter_gate - 0.16}] [expr {[mirror $gate_x] + 0.13}] [expr {$in_b_link + 0.16}]
 
 # cross-coupled pull-up gates, out on the lower track and out_b on the upper
 # both tracks have the same length, and each drop ends on the far pull-up gate
 set drop_x [expr {$xp - 0.6}]
-set pullup_gate [expr {$y_pullup - 0.64}]
-set out_track 5.5
-set out_b_track 6.6
+set pullup_gate [expr {$y_pullup - $pullup_w / 2.0 - 0.14}]
+set out_track 7.1
+set out_b_track 8.2
 both metal1 [expr {$drop_x - 0.16}] [expr {$pullup_gate - 0.13}] [expr {$xp + 0.23}] [expr {$pullup_gate + 0.13}]
 both_via $drop_x $pullup_gate
 rect metal1 [expr {$drop_x - 0.16}] [expr {$out_track - 0.16}] [expr {[mirror $drain_x] + 0.16}] [expr {$out_track + 0.16}]

@@ -20,14 +20,12 @@ set track_pitch 0.48
 set track_count 13
 
 # rows, bottom to top
-set res_y 1.425
 set vss_rail {2.0 3.0}
 set ptap_diff {2.55 2.96}
 set ptap_cut {2.67 2.84}
 set port_via_low 3.35
 set n_top 5.35
 set n_gate [expr {$n_top + 0.275}]
-set res_via [expr {$n_gate + 0.35}]
 set track_low [expr {$n_gate + 0.8}]
 set track_high [expr {$track_low + ($track_count - 1) * $track_pitch}]
 set p_gate [expr {$track_high + 0.6}]
@@ -41,17 +39,14 @@ set cell_top 18.5
 
 # columns, left half first
 set left_start 2.7
-set cap_width 3.08
-# the resistor ends sit under the outer and the inner column of the phase
-set res_x [expr {$left_start + 10.78}]
 
 # track of each net, counted down from the top
 # clk_i has a track above clkb and one below it, because the transmission
 # gates take the two clocks in both orders on their P and N gates.
 array set track {
     clk_i_hi 0  clkb 1  clk_i_lo 2  pd 3  en 5  d2 6  d1 7  pd_hold 8  c1 9  c2 10
-    r1 1  hold1 2  set1 3  high1 4  reset1 5  reset1_p 6  c1_delayed 9  e1 10
-    r2 1  hold2 2  set2 3  high2 4  reset2 5  reset2_p 6  c2_delayed 9  e2 10
+    r1 1  hold1 2  set1 3  high1 4  reset1 5  reset1_p 6
+    r2 1  hold2 2  set2 3  high2 4  reset2 5  reset2_p 6
     m0a 4  s0a 4  m1a 4  s1a 4
     m0b 11  q1 11  m1b 11  q2 11
     m0c 12  s0c 12  m1c 12  s1c 12
@@ -129,48 +124,42 @@ proc device_cell {model w l} {
 
 # the column table of one phase, with the nets of the left one
 set phase_columns {
-    0  {XM72 4 vdd drive1 e1}          {XM73 2 vss drive1 e1}
-    1  {XM70 2 vdd e1 c1_delayed}      {XM71 1 vss e1 c1_delayed}
-    2  {}                              {XM69 2 vss vss c1_delayed}
-    3  {XM67 1 vdd c1 r1}              {XM68 0.5 vss c1 r1}
-    4  {XM63 1 hold1 vdd reset1}       {XM65 1 hold1 - reset1}
-    5  {XM64 1 vdd hold1 r1}           {XM66 1 - vss r1}
-    6  {XM59 1 r1 vdd set1}            {XM61 1 r1 - set1}
-    7  {XM60 1 vdd r1 hold1}           {XM62 1 - vss hold1}
-    8  {XM54 2 reset1 - clkb}          {XM56 1 reset1 - clkb}
-    9  {XM55 2 reset1_p reset1 high1}  {XM57 1 - vss high1}
-    10 {XM53 2 reset1_p vdd pd_hold}   {XM58 0.5 vss reset1 pd_hold}
-    11 {XM45 0.84 set1 vdd d2}         {XM49 1 set1 - d2}
-    12 {XM46 0.84 vdd set1 c2}         {XM50 1 - - c2}
-    13 {XM47 0.84 - vdd en}            {XM51 1 - - en}
-    14 {XM48 0.84 vdd set1 clk_i_hi}   {XM52 1 - vss clk_i_hi}
-    15 {XM43 0.84 vdd high1 d1}        {XM44 0.42 vss high1 d1}
+    0  {XM72 4 vdd drive1 r1}          {XM73 2 vss drive1 r1}
+    1  {XM67 1 vdd c1 r1}              {XM68 0.5 vss c1 r1}
+    2  {XM63 1 hold1 vdd reset1}       {XM65 1 hold1 - reset1}
+    3  {XM64 1 vdd hold1 r1}           {XM66 1 - vss r1}
+    4  {XM59 1 r1 vdd set1}            {XM61 1 r1 - set1}
+    5  {XM60 1 vdd r1 hold1}           {XM62 1 - vss hold1}
+    6  {XM54 2 reset1 - clkb}          {XM56 1 reset1 - clkb}
+    7  {XM55 2 reset1_p reset1 high1}  {XM57 1 - vss high1}
+    8  {XM53 2 reset1_p vdd pd_hold}   {XM58 0.5 vss reset1 pd_hold}
+    9  {XM45 0.84 set1 vdd d2}         {XM49 1 set1 - d2}
+    10 {XM46 0.84 vdd set1 c2}         {XM50 1 - - c2}
+    11 {XM47 0.84 - vdd en}            {XM51 1 - - en}
+    12 {XM48 0.84 vdd set1 clk_i_hi}   {XM52 1 - vss clk_i_hi}
+    13 {XM43 0.84 vdd high1 d1}        {XM44 0.42 vss high1 d1}
 }
 set phase_jumpers {
-    p 8 9  p 12 13
-    n 4 5  n 6 7  n 8 9  n 11 12  n 12 13  n 13 14
+    p 6 7  p 10 11
+    n 2 3  n 4 5  n 6 7  n 9 10  n 10 11  n 11 12
 }
 
 set phase_two_names {
-    XM72 XM103 XM73 XM104 XM70 XM101 XM71 XM102 XM69 XM100 XM67 XM98 XM68 XM99
+    XM72 XM103 XM73 XM104 XM67 XM98 XM68 XM99
     XM63 XM94 XM65 XM96 XM64 XM95 XM66 XM97 XM59 XM90 XM61 XM92 XM60 XM91 XM62 XM93
     XM54 XM85 XM56 XM87 XM55 XM86 XM57 XM88 XM53 XM84 XM58 XM89
     XM45 XM76 XM49 XM80 XM46 XM77 XM50 XM81 XM47 XM78 XM51 XM82 XM48 XM79 XM52 XM83
     XM43 XM74 XM44 XM75
-    drive1 drive2 e1 e2 c1_delayed c2_delayed c1 c2 c2 c1 r1 r2 hold1 hold2 reset1_p reset2_p
+    drive1 drive2 c1 c2 c2 c1 r1 r2 hold1 hold2 reset1_p reset2_p
     reset1 reset2 set1 set2 high1 high2 d1 d2 d2 d1 clkb clk_i_lo clk_i_hi clkb
 }
 
 proc phase_column_x {index} {
-    global left_start pitch cap_width
-    set x [expr {$left_start + $index * $pitch}]
-    if {$index > 2} {
-        set x [expr {$x + $cap_width - $pitch}]
-    }
-    return $x
+    global left_start pitch
+    return [expr {$left_start + $index * $pitch}]
 }
 
-set middle_start [expr {[phase_column_x 15] + $pitch}]
+set middle_start [expr {[phase_column_x 13] + $pitch}]
 
 set middle_columns {
     {XM6 0.42 pd m0a clk_i_hi}         {XM5 0.42 pd m0a clkb}
@@ -205,7 +194,7 @@ set middle_jumpers {
 }
 
 set last_middle [expr {$middle_start + ([llength $middle_columns] / 2 - 1) * $pitch}]
-set cell_width [expr {$last_middle + 2.2 + [phase_column_x 15]}]
+set cell_width [expr {$last_middle + 2.2 + [phase_column_x 13]}]
 
 # one lane, P terminal above and N terminal below
 proc lane {x p_net p_kind n_net n_kind} {
@@ -286,19 +275,6 @@ proc column {x p n} {
     lane $gate_x $pg gate $g gate
 }
 
-# 2/2 um capacitor with drain, source and body on vss
-proc capacitor {x inst gate} {
-    global n_top n_gate vss_rail
-    set centre [expr {$x + 1.145}]
-    place $inst nfet 2 2 $centre [expr {$n_top - 1.0 + 0.155}]
-    foreach lx [list $x [expr {$x + 2.29}]] {
-        wire $lx [expr {$n_top - 1.9}] [lindex $vss_rail 1]
-    }
-    rect mcon [expr {$centre - 0.085}] [expr {$n_gate - 0.085}] [expr {$centre + 0.085}] [expr {$n_gate + 0.085}]
-    rect metal1 [expr {$centre - 0.115}] [expr {$n_gate - 0.145}] [expr {$centre + 0.115}] [expr {$n_gate + 0.145}]
-    lane $centre "" sd $gate gate
-}
-
 proc jumper {row x1 x2} {
     global p_bottom n_top
     if {$row eq "p"} {
@@ -309,32 +285,10 @@ proc jumper {row x1 x2} {
     rect metal1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] [expr {$y1 + 0.23}]
 }
 
-# resistor below the vss rail, its ends taken up at two lanes
-proc resistor {inst x_near x_far net_near net_far} {
-    global res_x res_y res_via res_cell
-    set px [mx $res_x]
-    box [um $px] [um $res_y] [um $px] [um $res_y]
-    getcell $res_cell 90 child 0 0 parent [um $px] [um $res_y]
-    identify $inst
-    rect mcon [expr {$res_x - 12.5}] [expr {$res_y + 0.655}] [expr {$res_x + 12.5}] [expr {$res_y + 0.825}]
-    foreach x [list $x_near $x_far] net [list $net_near $net_far] {
-        via1 $x $res_y
-        via1 $x $res_via
-        rect metal2 [expr {$x - 0.13}] [expr {$res_y - 0.16}] [expr {$x + 0.13}] [expr {$res_via + 0.16}]
-        wire $x [expr {$res_via + 0.16}] [track_y $net]
-        tap_via $net $x
-    }
-}
-
 proc phase {} {
     global phase_columns phase_jumpers lane_b
     foreach {index p n} $phase_columns {
-        set x [phase_column_x $index]
-        if {$index == 2} {
-            capacitor $x [lindex $n 0] [lindex $n 4]
-        } else {
-            column $x $p $n
-        }
+        column [phase_column_x $index] $p $n
     }
     foreach {row from to} $phase_jumpers {
         jumper $row [expr {[phase_column_x $from] + $lane_b}] [phase_column_x $to]
@@ -344,7 +298,7 @@ proc phase {} {
 # device cells
 foreach {index p n} $phase_columns {
     foreach d [list $p $n] model {pfet nfet} {
-        if {[llength $d] && $index != 2} {
+        if {[llength $d]} {
             device_cell $model [lindex $d 1] 0.15
         }
     }
@@ -353,8 +307,6 @@ foreach {p n} $middle_columns {
     device_cell pfet [lindex $p 1] 0.15
     device_cell nfet [lindex $n 1] 0.15
 }
-device_cell nfet 2 2
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 21]
 
 load phase_generator
 box 0 0 0 0
@@ -362,12 +314,10 @@ box 0 0 0 0
 # both phases, the second reflected
 set mirror 0
 phase
-resistor XR1 [phase_column_x 0] [phase_column_x 15] c1_delayed c1
 
 set mirror 1
 set phase_columns [string map $phase_two_names $phase_columns]
 phase
-resistor XR2 [phase_column_x 0] [phase_column_x 15] c2_delayed c2
 set mirror 0
 
 # synchroniser around the clock buffers, then en and pd_hold
@@ -440,7 +390,7 @@ via1 $pd_x $port_via_high
 port_pad pd 2 input $pd_x [expr {$port_via_high - 0.16}] $cell_top [expr {$cell_top - 0.5}] $cell_top
 
 foreach mirror {0 1} d {d1 d2} drive {drive1 drive2} {
-    set d_x [expr {[phase_column_x 15] + $lane_g}]
+    set d_x [expr {[phase_column_x 13] + $lane_g}]
     wire $d_x $n_gate $port_via_low
     via1 $d_x $port_via_low
     port_pad $d [expr {3 + $mirror}] input $d_x 0 [expr {$port_via_low + 0.16}] 0 0.5

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 NS = 1e-9
-STEPS = range(1100, 1701, 50)
+STEPS = range(1100, 1701, 25)
 SHIFTERS = ("1n", "1p", "2n", "2p")
 VDDA = 3.6
 RISE = 0.1 * NS
@@ -92,7 +92,7 @@ def test_every_higher_step_must_pass(waves, tmp_path, measure):
 
     figures = measure("flip", tmp_path).figures
 
-    assert figures["vflip_p1n_v"] == pytest.approx(1.15 + 0.05 * 2 / 5, abs=1e-4)
+    assert figures["vflip_p1n_v"] == pytest.approx(1.15 + 0.025 * 2 / 5, abs=1e-4)
 
 
 def test_output_after_next_input_edge_has_no_delay(waves, tmp_path, measure):
@@ -127,7 +127,7 @@ def test_missing_step_is_an_error(waves, tmp_path, measure):
 
     assert result.code != 0
     assert result.stdout == ""
-    assert "1250 mV to 1350 mV" in result.stderr
+    assert "1275 mV to 1325 mV" in result.stderr
 
 
 def test_no_step_files(tmp_path, measure):
@@ -139,7 +139,7 @@ def test_no_step_files(tmp_path, measure):
 
 def test_supply_column_must_match_name(waves, tmp_path, measure):
     write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1500], supply=1400)
-    write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1550, 1600])
+    write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1525, 1550])
 
     result = measure("flip", tmp_path)
 

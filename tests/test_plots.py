@@ -55,7 +55,7 @@ def test_flip_draws_each_corner(tmp_path):
     assert output.read_bytes().startswith(PNG)
     lines = done.stdout.splitlines()
     assert lines[1].startswith("fs_cold: 5 samples")
-    assert "5 of 20 on a 50 mV step" in lines[1]
+    assert "5 of 20 on a 25 mV step" in lines[1]
 
 
 def test_flip_refuses_missing_corner(tmp_path):

@@ -291,32 +291,15 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2200 -180 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 2180 -180 0 0 {name=l202 lab=r1}
 C {devices/lab_pin.sym} 2220 -210 0 1 {name=l203 lab=c1}
 C {devices/lab_pin.sym} 2220 -150 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2360 -240 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2360 -270 0 1 {name=l205 lab=c1}
-C {devices/lab_pin.sym} 2360 -210 0 1 {name=l206 lab=c1_delayed}
-C {devices/lab_pin.sym} 2340 -240 0 0 {name=l207 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 2460 -120 0 0 {name=M69 W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2440 -120 0 0 {name=l208 lab=c1_delayed}
-C {devices/lab_pin.sym} 2480 -150 0 1 {name=l209 lab=vss}
-C {devices/lab_pin.sym} 2480 -90 0 1 {name=l210 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2600 -300 0 0 {name=M70 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l211 lab=c1_delayed}
-C {devices/lab_pin.sym} 2620 -330 0 1 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 2620 -270 0 1 {name=l213 lab=e1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2600 -180 0 0 {name=M71 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 -180 0 0 {name=l214 lab=c1_delayed}
-C {devices/lab_pin.sym} 2620 -210 0 1 {name=l215 lab=e1}
-C {devices/lab_pin.sym} 2620 -150 0 1 {name=l216 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 2760 -300 0 0 {name=M72 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 -300 0 0 {name=l217 lab=e1}
+C {devices/lab_pin.sym} 2740 -300 0 0 {name=l217 lab=r1}
 C {devices/lab_pin.sym} 2780 -330 0 1 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 2780 -270 0 1 {name=l219 lab=drive1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2760 -180 0 0 {name=M73 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 -180 0 0 {name=l220 lab=e1}
+C {devices/lab_pin.sym} 2740 -180 0 0 {name=l220 lab=r1}
 C {devices/lab_pin.sym} 2780 -210 0 1 {name=l221 lab=drive1}
 C {devices/lab_pin.sym} 2780 -150 0 1 {name=l222 lab=vss}
-T {20 kohm of high poly into a 2/2 mos capacitor: 0.75 ns that spreads less over corners than gate delay} 2200 -40 0 0 0.2 0.2 {}
-T {stages of 1, 2 and 4 um: the last drives two shifter inputs} 2200 -10 0 0 0.2 0.2 {}
+T {4/2 inverter straight from the request drives both shifters, because every delay here adds to the loop that limits the clock rate} 2200 -40 0 0 0.2 0.2 {}
 T {request 2: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 600 0 0 {name=M74 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l223 lab=d2}
@@ -425,32 +408,15 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M99 W=0.5 L=0.15 nf=1 mult=1 
 C {devices/lab_pin.sym} 2180 720 0 0 {name=l298 lab=r2}
 C {devices/lab_pin.sym} 2220 690 0 1 {name=l299 lab=c2}
 C {devices/lab_pin.sym} 2220 750 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2360 660 0 0 {name=R2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2360 630 0 1 {name=l301 lab=c2}
-C {devices/lab_pin.sym} 2360 690 0 1 {name=l302 lab=c2_delayed}
-C {devices/lab_pin.sym} 2340 660 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 2460 780 0 0 {name=M100 W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2440 780 0 0 {name=l304 lab=c2_delayed}
-C {devices/lab_pin.sym} 2480 750 0 1 {name=l305 lab=vss}
-C {devices/lab_pin.sym} 2480 810 0 1 {name=l306 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2600 600 0 0 {name=M101 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 600 0 0 {name=l307 lab=c2_delayed}
-C {devices/lab_pin.sym} 2620 570 0 1 {name=l308 lab=vdd}
-C {devices/lab_pin.sym} 2620 630 0 1 {name=l309 lab=e2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2600 720 0 0 {name=M102 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 720 0 0 {name=l310 lab=c2_delayed}
-C {devices/lab_pin.sym} 2620 690 0 1 {name=l311 lab=e2}
-C {devices/lab_pin.sym} 2620 750 0 1 {name=l312 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 2760 600 0 0 {name=M103 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 600 0 0 {name=l313 lab=e2}
+C {devices/lab_pin.sym} 2740 600 0 0 {name=l313 lab=r2}
 C {devices/lab_pin.sym} 2780 570 0 1 {name=l314 lab=vdd}
 C {devices/lab_pin.sym} 2780 630 0 1 {name=l315 lab=drive2}
 C {sky130_fd_pr/nfet3_01v8.sym} 2760 720 0 0 {name=M104 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 720 0 0 {name=l316 lab=e2}
+C {devices/lab_pin.sym} 2740 720 0 0 {name=l316 lab=r2}
 C {devices/lab_pin.sym} 2780 690 0 1 {name=l317 lab=drive2}
 C {devices/lab_pin.sym} 2780 750 0 1 {name=l318 lab=vss}
-T {20 kohm of high poly into a 2/2 mos capacitor: 0.75 ns that spreads less over corners than gate delay} 2200 860 0 0 0.2 0.2 {}
-T {stages of 1, 2 and 4 um: the last drives two shifter inputs} 2200 890 0 0 0.2 0.2 {}
+T {4/2 inverter straight from the request drives both shifters, because every delay here adds to the loop that limits the clock rate} 2200 860 0 0 0.2 0.2 {}
 T {pd sets both flops at once: each flop's forward and feedback inverter is a nor2 with pd, so every release waits two rising clk edges} 200 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 1500 0 0 {name=M105 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l319 lab=pd}
