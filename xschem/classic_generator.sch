@@ -53,39 +53,39 @@ C {devices/lab_pin.sym} 600 -200 0 0 {name=l28 lab=pd_b}
 C {devices/lab_pin.sym} 640 -230 0 1 {name=l29 lab=nand1_n1}
 C {devices/lab_pin.sym} 640 -170 0 1 {name=l30 lab=vss}
 T {nand3, 0.84 pmos and 1/0.15 stack as in phase_generator: the other phase's drive sits next to the output} 200 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 900 -400 0 0 {name=M11 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 900 -400 0 0 {name=M11 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l31 lab=nand1}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l33 lab=delay1_1}
-C {sky130_fd_pr/nfet3_01v8.sym} 900 -280 0 0 {name=M12 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 -280 0 0 {name=M12 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -280 0 0 {name=l34 lab=nand1}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l35 lab=delay1_1}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 -400 0 0 {name=M13 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -400 0 0 {name=M13 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l37 lab=delay1_1}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l39 lab=delay1_2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=M14 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=M14 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -280 0 0 {name=l40 lab=delay1_1}
 C {devices/lab_pin.sym} 1120 -310 0 1 {name=l41 lab=delay1_2}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 -400 0 0 {name=M15 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -400 0 0 {name=M15 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l43 lab=delay1_2}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l45 lab=delay1_3}
-C {sky130_fd_pr/nfet3_01v8.sym} 1300 -280 0 0 {name=M16 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 -280 0 0 {name=M16 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -280 0 0 {name=l46 lab=delay1_2}
 C {devices/lab_pin.sym} 1320 -310 0 1 {name=l47 lab=delay1_3}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 -400 0 0 {name=M17 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -400 0 0 {name=M17 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l49 lab=delay1_3}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l51 lab=delay1_4}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 -280 0 0 {name=M18 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -280 0 0 {name=M18 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -280 0 0 {name=l52 lab=delay1_3}
 C {devices/lab_pin.sym} 1520 -310 0 1 {name=l53 lab=delay1_4}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l54 lab=vss}
-T {0.84/1.15 and 0.42/1.15: four long-channel stages, whose length sets 2.20 ns of non-overlap at tt, equal to clockphase} 900 -60 0 0 0.2 0.2 {}
+T {0.84/0.72 and 0.42/0.72: four long-channel stages, whose length sets 1.03 ns of non-overlap at tt, equal to clockphase} 900 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1700 -400 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l55 lab=delay1_4}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l56 lab=vdd}
@@ -102,7 +102,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1900 -280 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 b
 C {devices/lab_pin.sym} 1880 -280 0 0 {name=l64 lab=e1}
 C {devices/lab_pin.sym} 1920 -310 0 1 {name=l65 lab=drive1}
 C {devices/lab_pin.sym} 1920 -250 0 1 {name=l66 lab=vss}
-T {2/1 then 4/2: the stages of phase_generator, the last driving two shifters and the other nand} 1700 -60 0 0 0.2 0.2 {}
+T {2/1 then 4/2: the last drives two shifters and the other nand, as the 4/2 inverter of phase_generator drives its two shifters} 1700 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 400 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l67 lab=clkb}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l68 lab=vdd}
@@ -128,39 +128,39 @@ C {devices/lab_pin.sym} 600 600 0 0 {name=l82 lab=pd_b}
 C {devices/lab_pin.sym} 640 570 0 1 {name=l83 lab=nand2_n1}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l84 lab=vss}
 T {nand3, 0.84 pmos and 1/0.15 stack as in phase_generator: the other phase's drive sits next to the output} 200 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 900 400 0 0 {name=M29 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 900 400 0 0 {name=M29 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l85 lab=nand2}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l87 lab=delay2_1}
-C {sky130_fd_pr/nfet3_01v8.sym} 900 520 0 0 {name=M30 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 520 0 0 {name=M30 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l88 lab=nand2}
 C {devices/lab_pin.sym} 920 490 0 1 {name=l89 lab=delay2_1}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 400 0 0 {name=M31 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 400 0 0 {name=M31 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l91 lab=delay2_1}
 C {devices/lab_pin.sym} 1120 370 0 1 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l93 lab=delay2_2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 520 0 0 {name=M32 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 520 0 0 {name=M32 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 520 0 0 {name=l94 lab=delay2_1}
 C {devices/lab_pin.sym} 1120 490 0 1 {name=l95 lab=delay2_2}
 C {devices/lab_pin.sym} 1120 550 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 400 0 0 {name=M33 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 400 0 0 {name=M33 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l97 lab=delay2_2}
 C {devices/lab_pin.sym} 1320 370 0 1 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l99 lab=delay2_3}
-C {sky130_fd_pr/nfet3_01v8.sym} 1300 520 0 0 {name=M34 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 520 0 0 {name=M34 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 520 0 0 {name=l100 lab=delay2_2}
 C {devices/lab_pin.sym} 1320 490 0 1 {name=l101 lab=delay2_3}
 C {devices/lab_pin.sym} 1320 550 0 1 {name=l102 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 400 0 0 {name=M35 W=0.84 L=1.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 400 0 0 {name=M35 W=0.84 L=0.72 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l103 lab=delay2_3}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l105 lab=delay2_4}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 520 0 0 {name=M36 W=0.42 L=1.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 520 0 0 {name=M36 W=0.42 L=0.72 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l106 lab=delay2_3}
 C {devices/lab_pin.sym} 1520 490 0 1 {name=l107 lab=delay2_4}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l108 lab=vss}
-T {0.84/1.15 and 0.42/1.15: four long-channel stages, whose length sets 2.20 ns of non-overlap at tt, equal to clockphase} 900 740 0 0 0.2 0.2 {}
+T {0.84/0.72 and 0.42/0.72: four long-channel stages, whose length sets 1.03 ns of non-overlap at tt, equal to clockphase} 900 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1700 400 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l109 lab=delay2_4}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l110 lab=vdd}
@@ -177,4 +177,4 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1900 520 0 0 {name=M40 W=2 L=0.15 nf=1 mult=1 bo
 C {devices/lab_pin.sym} 1880 520 0 0 {name=l118 lab=e2}
 C {devices/lab_pin.sym} 1920 490 0 1 {name=l119 lab=drive2}
 C {devices/lab_pin.sym} 1920 550 0 1 {name=l120 lab=vss}
-T {2/1 then 4/2: the stages of phase_generator, the last driving two shifters and the other nand} 1700 740 0 0 0.2 0.2 {}
+T {2/1 then 4/2: the last drives two shifters and the other nand, as the 4/2 inverter of phase_generator drives its two shifters} 1700 740 0 0 0.2 0.2 {}
