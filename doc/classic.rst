@@ -33,8 +33,8 @@ Its generator, classic_generator, is built from 1.8 V devices with the kit's jun
      - three of 1/0.15 in series
      - clock, the other phase's drive and the inverted pd
    * - delay stages, four a phase
-     - 0.84/1.15
-     - 0.42/1.15
+     - 0.84/0.72
+     - 0.42/0.72
      - delay chain
    * - driver stages, two a phase
      - 2/0.15, then 4/0.15
@@ -42,9 +42,28 @@ Its generator, classic_generator, is built from 1.8 V devices with the kit's jun
      - drive1 or drive2, falling as the phase turns on
 
 pd high holds both drives high, which keeps both switches open. The channel length of the delay
-stages was set by whole-circuit runs at tt, so that the least non-overlap at the switch gates equals
-that of clockphase on the schematic. A length of 1.14 um gave 2.16 ns, and 1.15 um gives 2.20 ns
-against 2.20 ns for clockphase.
+stages was set by whole-circuit runs at tt with the bench and conditions of the comparison below, so
+that the least non-overlap at the switch gates equals that of clockphase on the schematic, 1.03 ns.
+The earlier length of 1.15 um had been sized for slower level shifters and gave more than twice
+that. A first guess of 0.70 um, taking each stage's delay to scale with the square of its length,
+gave 0.98 ns. A fit of the non-overlap against the square of the length through these two runs then
+gave 0.72 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay stage length (um)
+     - Least non-overlap, classic (ns)
+     - Least non-overlap, clockphase (ns)
+   * - 1.15
+     - 2.443
+     - 1.030
+   * - 0.70
+     - 0.978
+     - 1.030
+   * - 0.72
+     - 1.029
+     - 1.030
 
 Running the comparison
 ----------------------
@@ -112,6 +131,8 @@ Results
 
 .. image:: classic.png
 
+The figures come from ``make classic`` on commit 0183746, which sets the delay stages to 0.72 um.
+
 .. list-table::
    :header-rows: 1
 
@@ -123,62 +144,64 @@ Results
      - Gate skew, clockphase (ps)
      - Gate skew, classic (ps)
    * - tt
-     - 2.20
-     - 2.20
-     - 2.29
-     - 2.27
-     - 77
-     - 80
+     - 1.03
+     - 1.03
+     - 1.09
+     - 1.07
+     - 47
+     - 50
    * - ss_hot
-     - 2.96
-     - 3.36
-     - 3.04
-     - 3.42
-     - 104
-     - 108
-   * - ss_cold
-     - 2.96
-     - 3.52
-     - 3.04
-     - 3.58
-     - 78
-     - 81
-   * - ff_cold
-     - 1.73
-     - 1.54
-     - 1.81
-     - 1.60
-     - 58
-     - 60
-   * - fs_cold
-     - 2.58
-     - 3.03
-     - 2.64
-     - 3.07
-     - 81
-     - 84
-   * - ff_cold_low
-     - 1.77
-     - 1.40
-     - 1.86
-     - 1.47
+     - 1.46
+     - 1.58
+     - 1.53
+     - 1.62
      - 71
-     - 73
+     - 69
+   * - ss_cold
+     - 1.42
+     - 1.72
+     - 1.47
+     - 1.75
+     - 52
+     - 55
+   * - ff_cold
+     - 0.79
+     - 0.73
+     - 0.84
+     - 0.77
+     - 34
+     - 36
+   * - fs_cold
+     - 1.18
+     - 1.47
+     - 1.21
+     - 1.50
+     - 64
+     - 65
+   * - ff_cold_low
+     - 0.82
+     - 0.65
+     - 0.87
+     - 0.69
+     - 43
+     - 45
 
 At tt the two designs give the same non-overlap, as sized. At the fast corners the classic generator
-has less margin, with 1.54 ns against 1.73 ns at ff_cold and 1.40 ns against 1.77 ns at ff_cold_low.
+has less margin, with 0.73 ns against 0.79 ns at ff_cold and 0.65 ns against 0.82 ns at ff_cold_low.
 These two corners differ only in the analog supply. When vdda falls from 3.6 V to 3.0 V the
-shifters' rising output slows more than their falling one. The classic generator loses 0.14 ns
-there, while clockphase, whose loop waits for the NMOS gate itself, gains 0.04 ns.
+shifters' rising output slows more than their falling one. The classic generator loses 0.08 ns
+there, while clockphase, whose loop waits for the NMOS gate itself, gains 0.03 ns.
 
 The classic generator is not worse at the slow corners. Its chain is gate delay alone and slows more
-than the loop of clockphase, so it gives 0.39 to 0.55 ns more non-overlap at ss_hot, ss_cold and
-fs_cold. Its largest non-overlap, 3.58 ns at ss_cold, is still within the 5 ns limit. The gate skew
-is set by the buffers, which are the same in both designs, and differs by 2 to 4 ps.
+than the loop of clockphase, so it gives 0.12 to 0.30 ns more non-overlap at ss_hot, ss_cold and
+fs_cold. Its largest non-overlap, 1.75 ns at ss_cold, is well within the 5 ns limit. The gate skew
+is set by the buffers, which are the same in both designs, and differs by 1 to 3 ps. At ss_hot the
+classic generator's skew is the lower of the two.
 
-Over the six corners the least non-overlap of clockphase spans 1.73 to 2.96 ns, and that of the
-classic generator 1.40 to 3.52 ns. On the schematic both designs keep at least 1 ns at every corner,
-and neither overlaps nor misses a handover.
+Over the six corners the least non-overlap of clockphase spans 0.79 to 1.46 ns, and that of the
+classic generator 0.65 to 1.72 ns. On the schematic neither design overlaps or misses a handover at
+any corner. Both fall below the 1 ns limit at ff_cold and ff_cold_low, clockphase by up to 0.21 ns
+and the classic generator by up to 0.35 ns.
 
 Limits of the comparison
 ------------------------
