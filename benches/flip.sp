@@ -1,4 +1,4 @@
-level shifters with their core drivers and buffers, core supply stepped from 1.075 V to 1.35 V in 25 mV
+level shifters with their core drivers and buffers, core supply stepped from 1.05 V to 1.35 V in 10 mV
 .param vdda=3.3 core=1800
 .param vcore={core/1000}
 .include $ROOT/benches/sources.spice
@@ -51,7 +51,7 @@ xprobe vdda vdda 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach step 1075 1100 1125 1150 1175 1200 1225 1250 1275 1300 1325 1350
+foreach step 1050 1060 1070 1080 1090 1100 1110 1120 1130 1140 1150 1160 1170 1180 1190 1200 1210 1220 1230 1240 1250 1260 1270 1280 1290 1300 1310 1320 1330 1340 1350
   alterparam core = $step
   reset
   tran 10p 24n 0 30p

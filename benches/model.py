@@ -119,9 +119,13 @@ def main():
         for edge, value in loop.handovers(anchored.analyse(waveform, MODEL_SKIP)).items():
             modelled[f"{duty}_{edge}"] = value
 
+    # the reset test with this corner's delays
+    reset = model.reset_test(parameters, directory / "model_reset")
+
     figures = {
         "nonoverlap_min_ns": min(modelled.values()) * 1e9,
         "nonoverlap_max_ns": max(modelled.values()) * 1e9,
+        "reset_releases": float(reset.releases),
     }
 
     # the whole extracted circuit

@@ -10,7 +10,7 @@ from .waveform import read
 SHIFTERS = ("1n", "1p", "2n", "2p")
 COLUMNS = ("vdd", "vdda") + tuple(f"{side}_{shifter}" for shifter in SHIFTERS for side in ("in", "out"))
 
-STEP_MV = 25
+STEP_MV = 10
 DELAY_LIMIT = 5.0e-9
 SETTLE = 1.0e-9
 NAME = re.compile(r"flip_(\d+)\.txt")

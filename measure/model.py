@@ -72,6 +72,17 @@ class Summary:
 
 
 @dataclass
+class Half:
+    turn_off_ps: float
+    handover_ps: float
+    release_ps: float
+
+    @property
+    def loop_ps(self):
+        return self.turn_off_ps + self.handover_ps + self.release_ps
+
+
+@dataclass
 class ResetSummary:
     releases: int
     short_pulses: int
@@ -268,3 +279,24 @@ def simulate(parameters, frequency, duty, cycles, folder):
 
 def reset_test(parameters, folder):
     return Bench(parameters, folder, top="reset_test").reset_test()
+
+
+def budget(parameters):
+    """Each half period's loop along the NMOS gates, which the down-shifters sense, as sums of delays."""
+    delay = check_parameters(parameters)
+    halves = {}
+    for name, off, on in (("high", "phase2", "phase1"), ("low", "phase1", "phase2")):
+        halves[name] = Half(
+            turn_off_ps=delay[f"{off}_chain_off_ps"] + delay[f"{off}_shifter_n_rise_ps"] + delay[f"{off}_buffer_n_off_ps"],
+            handover_ps=delay[f"{off}_sense_rise_ps"] + delay[f"{on}_latch_set_ps"] + delay[f"{on}_chain_on_ps"]
+            + delay[f"{on}_shifter_n_fall_ps"] + delay[f"{on}_buffer_n_on_ps"],
+            release_ps=delay[f"{on}_sense_fall_ps"] + delay[f"{on}_latch_release_ps"],
+        )
+    return halves
+
+
+def highest_frequency(halves, duty):
+    """The clock rate at which the on-going gate is seen high just as its half period ends."""
+    if not 0 < duty < 1:
+        raise MeasureError(f"duty {duty!r} is not between 0 and 1")
+    return min(duty / halves["high"].loop_ps, (1 - duty) / halves["low"].loop_ps) * 1e12

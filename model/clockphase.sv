@@ -1,51 +1,51 @@
 `timescale 1ps/1fs
 
-// tt defaults: the loop bench at tt on the extracted top of commit 4dba4b1 (signoff sim, loop, tt),
+// tt defaults: the loop bench at tt on the extracted top of commit 464a7b2 (signoff sim, loop, tt),
 // rounded to 0.1 ps; a bench overrides every one of them
 `define CLOCKPHASE_PARAMETERS \
   parameter real vdd = 1.8, \
   parameter real vdda = 3.3, \
-  parameter real clock_rise_ps = 289.2, \
-  parameter real clock_fall_ps = 308.6, \
-  parameter real pd_clear_ps = 852.3, \
-  parameter real phase1_latch_set_ps = 325.1, \
-  parameter real phase1_latch_reset_ps = 311.2, \
-  parameter real phase1_latch_release_ps = 423.7, \
-  parameter real phase1_chain_on_ps = 1236.1, \
-  parameter real phase1_chain_off_ps = 1086.5, \
-  parameter real phase1_shifter_n_fall_ps = 504.1, \
-  parameter real phase1_shifter_n_rise_ps = 1211.2, \
-  parameter real phase1_shifter_p_fall_ps = 514.0, \
-  parameter real phase1_shifter_p_rise_ps = 1239.5, \
-  parameter real phase1_buffer_n_on_ps = 864.4, \
-  parameter real phase1_buffer_n_off_ps = 951.4, \
-  parameter real phase1_buffer_p_on_ps = 879.0, \
-  parameter real phase1_buffer_p_off_ps = 874.7, \
-  parameter real phase1_gate_n_rise_ps = 254.8, \
-  parameter real phase1_gate_n_fall_ps = 117.6, \
-  parameter real phase1_gate_p_rise_ps = 318.2, \
-  parameter real phase1_gate_p_fall_ps = 354.4, \
-  parameter real phase1_sense_rise_ps = 340.0, \
-  parameter real phase1_sense_fall_ps = 128.9, \
-  parameter real phase2_latch_set_ps = 328.9, \
-  parameter real phase2_latch_reset_ps = 304.6, \
-  parameter real phase2_latch_release_ps = 423.1, \
-  parameter real phase2_chain_on_ps = 1229.6, \
-  parameter real phase2_chain_off_ps = 1073.3, \
-  parameter real phase2_shifter_n_fall_ps = 504.0, \
-  parameter real phase2_shifter_n_rise_ps = 1211.2, \
-  parameter real phase2_shifter_p_fall_ps = 513.9, \
-  parameter real phase2_shifter_p_rise_ps = 1239.5, \
-  parameter real phase2_buffer_n_on_ps = 864.4, \
-  parameter real phase2_buffer_n_off_ps = 951.5, \
-  parameter real phase2_buffer_p_on_ps = 879.0, \
-  parameter real phase2_buffer_p_off_ps = 873.6, \
-  parameter real phase2_gate_n_rise_ps = 254.2, \
-  parameter real phase2_gate_n_fall_ps = 117.3, \
-  parameter real phase2_gate_p_rise_ps = 320.2, \
-  parameter real phase2_gate_p_fall_ps = 354.6, \
-  parameter real phase2_sense_rise_ps = 338.9, \
-  parameter real phase2_sense_fall_ps = 128.6
+  parameter real clock_rise_ps = 288.5, \
+  parameter real clock_fall_ps = 307.9, \
+  parameter real pd_clear_ps = 884.5, \
+  parameter real phase1_latch_set_ps = 386.6, \
+  parameter real phase1_latch_reset_ps = 350.9, \
+  parameter real phase1_latch_release_ps = 454.8, \
+  parameter real phase1_chain_on_ps = 107.2, \
+  parameter real phase1_chain_off_ps = 108.9, \
+  parameter real phase1_shifter_n_fall_ps = 312.3, \
+  parameter real phase1_shifter_n_rise_ps = 667.2, \
+  parameter real phase1_shifter_p_fall_ps = 324.0, \
+  parameter real phase1_shifter_p_rise_ps = 711.0, \
+  parameter real phase1_buffer_n_on_ps = 569.4, \
+  parameter real phase1_buffer_n_off_ps = 626.4, \
+  parameter real phase1_buffer_p_on_ps = 563.1, \
+  parameter real phase1_buffer_p_off_ps = 513.0, \
+  parameter real phase1_gate_n_rise_ps = 210.4, \
+  parameter real phase1_gate_n_fall_ps = 99.6, \
+  parameter real phase1_gate_p_rise_ps = 219.3, \
+  parameter real phase1_gate_p_fall_ps = 245.6, \
+  parameter real phase1_sense_rise_ps = 335.2, \
+  parameter real phase1_sense_fall_ps = 124.5, \
+  parameter real phase2_latch_set_ps = 390.7, \
+  parameter real phase2_latch_reset_ps = 337.3, \
+  parameter real phase2_latch_release_ps = 454.4, \
+  parameter real phase2_chain_on_ps = 107.4, \
+  parameter real phase2_chain_off_ps = 106.2, \
+  parameter real phase2_shifter_n_fall_ps = 312.0, \
+  parameter real phase2_shifter_n_rise_ps = 667.0, \
+  parameter real phase2_shifter_p_fall_ps = 323.7, \
+  parameter real phase2_shifter_p_rise_ps = 710.8, \
+  parameter real phase2_buffer_n_on_ps = 569.5, \
+  parameter real phase2_buffer_n_off_ps = 626.6, \
+  parameter real phase2_buffer_p_on_ps = 562.9, \
+  parameter real phase2_buffer_p_off_ps = 512.0, \
+  parameter real phase2_gate_n_rise_ps = 209.8, \
+  parameter real phase2_gate_n_fall_ps = 99.4, \
+  parameter real phase2_gate_p_rise_ps = 219.9, \
+  parameter real phase2_gate_p_fall_ps = 245.8, \
+  parameter real phase2_sense_rise_ps = 334.1, \
+  parameter real phase2_sense_fall_ps = 124.3
 
 // iverilog -P reaches only the root module, so a bench declares the same parameters and hands them down
 `define CLOCKPHASE_OVERRIDES \

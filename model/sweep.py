@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.model import Bench, ModelFailure, load_corner  # noqa: E402
+from measure.model import Bench, ModelFailure, budget, highest_frequency, load_corner  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "fs_cold")
 DUTIES = (0.40, 0.45, 0.50, 0.55, 0.60)
@@ -177,6 +177,18 @@ def main():
                      if row["corner"] == corner and row["status"] == "PASS"), default=float("nan"))
         where = f"fails from {stop / 1e6:.0f} MHz" if stop is not None else "works to 100 MHz"
         print(f"{corner}: least non-overlap {least:.1f} ps over the passing points, {where} at 50 % duty")
+
+    # the loop as sums of the model's delays, for reading where the time goes
+    for corner in corners:
+        halves = budget(loaded[corner])
+        parts = ", ".join(
+            f"{name} half {half.loop_ps / 1e3:.2f} ns (turn-off {half.turn_off_ps / 1e3:.2f}, "
+            f"handover {half.handover_ps / 1e3:.2f}, release {half.release_ps / 1e3:.2f})"
+            for name, half in halves.items()
+        )
+        uneven = min(highest_frequency(halves, 0.45), highest_frequency(halves, 0.55))
+        print(f"{corner}: loop {parts}, about {highest_frequency(halves, 0.50) / 1e6:.0f} MHz at 50 % "
+              f"and {uneven / 1e6:.0f} MHz at 45 and 55 % duty")
     return 0
 
 

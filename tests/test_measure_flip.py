@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
+from measure.flip import STEP_MV
+
 NS = 1e-9
-STEPS = range(1100, 1701, 25)
+STEPS = range(1100, 1701, STEP_MV)
 SHIFTERS = ("1n", "1p", "2n", "2p")
 VDDA = 3.6
 RISE = 0.1 * NS
@@ -92,7 +94,7 @@ def test_every_higher_step_must_pass(waves, tmp_path, measure):
 
     figures = measure("flip", tmp_path).figures
 
-    assert figures["vflip_p1n_v"] == pytest.approx(1.15 + 0.025 * 2 / 5, abs=1e-4)
+    assert figures["vflip_p1n_v"] == pytest.approx(1.15 + STEP_MV / 1000 * 2 / 5, abs=1e-4)
 
 
 def test_output_after_next_input_edge_has_no_delay(waves, tmp_path, measure):
@@ -127,7 +129,7 @@ def test_missing_step_is_an_error(waves, tmp_path, measure):
 
     assert result.code != 0
     assert result.stdout == ""
-    assert "1275 mV to 1325 mV" in result.stderr
+    assert f"{1300 - STEP_MV} mV to {1300 + STEP_MV} mV" in result.stderr
 
 
 def test_no_step_files(tmp_path, measure):
@@ -139,7 +141,7 @@ def test_no_step_files(tmp_path, measure):
 
 def test_supply_column_must_match_name(waves, tmp_path, measure):
     write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1500], supply=1400)
-    write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1525, 1550])
+    write_steps(waves, tmp_path, dict.fromkeys(SHIFTERS, constant(2.0)), steps=[1500 + STEP_MV, 1500 + 2 * STEP_MV])
 
     result = measure("flip", tmp_path)
 

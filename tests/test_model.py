@@ -149,8 +149,9 @@ def test_runt_at_high_frequency(tmp_path):
 
 
 def test_dropped_pulse_at_high_frequency(default_bench):
+    # the tt loop takes 3.7 ns, so the 3.1 ns half period at 160 MHz drops a pulse
     with pytest.raises(model.ModelFailure, match="0 rising crossings"):
-        default_bench.run(100e6, 0.5, 6, dump=False)
+        default_bench.run(160e6, 0.5, 6, dump=False)
 
 
 def test_parameter_names_are_checked(tmp_path):
@@ -258,3 +259,42 @@ def test_sweep_with_missing_parameter_file_writes_nothing(tmp_path):
     assert done.stdout == ""
     assert not (tmp_path / "sweep.csv").exists()
     assert not (tmp_path / "sweep.png").exists()
+
+
+# the loop of each half period along the NMOS gates, with the releases set apart from the defaults
+RELEASES = {"phase1_latch_release_ps": 600.0, "phase2_latch_release_ps": 650.0}
+HIGH_LOOP_PS = (1350 + 950 + 360) + (170 + 400 + 1500 + 200 + 500) + (120 + 600)
+LOW_LOOP_PS = (1300 + 900 + 350) + (150 + 420 + 1600 + 210 + 520) + (130 + 650)
+
+
+def test_budget_known_answer():
+    halves = model.budget(with_changes(**KNOWN, **RELEASES))
+
+    assert (HIGH_LOOP_PS, LOW_LOOP_PS) == (6150, 6230)
+    assert halves["high"].turn_off_ps == pytest.approx(2660.0)
+    assert halves["high"].handover_ps == pytest.approx(2770.0)
+    assert halves["high"].release_ps == pytest.approx(720.0)
+    assert halves["low"].loop_ps == pytest.approx(LOW_LOOP_PS)
+    assert model.highest_frequency(halves, 0.50) == pytest.approx(0.50 / LOW_LOOP_PS * 1e12)
+    assert model.highest_frequency(halves, 0.45) == pytest.approx(0.45 / HIGH_LOOP_PS * 1e12)
+    assert model.highest_frequency(halves, 0.55) == pytest.approx(0.45 / LOW_LOOP_PS * 1e12)
+
+
+def test_budget_follows_the_model_across_its_limit(tmp_path):
+    parameters = with_changes(**KNOWN, **RELEASES)
+    limit = model.highest_frequency(model.budget(parameters), 0.45)
+    bench = model.Bench(parameters, tmp_path)
+
+    _, summary = bench.run(0.95 * limit, 0.45, 20, dump=False)
+    assert summary.passed
+    with pytest.raises(model.ModelFailure):
+        bench.run(1.05 * limit, 0.45, 20, dump=False)
+
+
+def test_budget_refuses_a_missing_delay_and_a_bad_duty():
+    parameters = model.defaults()
+    del parameters["phase2_sense_fall_ps"]
+    with pytest.raises(MeasureError, match="phase2_sense_fall_ps"):
+        model.budget(parameters)
+    with pytest.raises(MeasureError, match="duty"):
+        model.highest_frequency(model.budget(model.defaults()), 1.0)

@@ -4,6 +4,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from measure.flip import STEP_MV
 
 FLIP = ROOT / "doc" / "plots" / "flip.py"
 GATES = ROOT / "doc" / "plots" / "gates.py"
@@ -31,7 +32,7 @@ def write_flip_runs(folder, name, samples=5, figures=None):
         (run / "run.sp").write_text(RUN_HEADER)
         values = (figures or {}).get(sample)
         if values is None:
-            base = 1.28 + 0.002 * sample
+            base = 1.2805 + 0.002 * sample
             values = [f"{base:.5f}", f"{base + 0.001:.5f}", f"{base - 0.001:.5f}", "1.3"]
         lines = [f"vflip_p{shifter}_v = {value}" for shifter, value in zip(("1n", "1p", "2n", "2p"), values)]
         (run / "post.log").write_text("\n".join(lines) + "\n")
@@ -55,7 +56,7 @@ def test_flip_draws_each_corner(tmp_path):
     assert output.read_bytes().startswith(PNG)
     lines = done.stdout.splitlines()
     assert lines[1].startswith("fs_cold: 5 samples")
-    assert "5 of 20 on a 25 mV step" in lines[1]
+    assert f"5 of 20 on a {STEP_MV} mV step" in lines[1]
 
 
 def test_flip_refuses_missing_corner(tmp_path):
