@@ -65,9 +65,9 @@ blocks: netlist
 crossings: netlist
 	python3 benches/crossings.py
 
-# outside sign-off: power-up from 0 V over 30 mismatch samples at tt and at ff, 85 C, 3.6 V
-powerup-mismatch: netlist
-	signoff sim benches/powerup_mismatch.toml ramp --corner tt,ff_hot --samples 30 --out build/powerup_mismatch
+# outside sign-off: power-up from 0 V over 30 mismatch samples at tt and at ff, 85 C, 3.6 V, extracted
+powerup-mismatch: netlist layout
+	signoff sim benches/powerup_mismatch.toml ramp --corner tt,ff_hot --samples 30 --out build/powerup_mismatch -j 4
 
 # outside sign-off: clockphase beside the classic generator on the schematic, into doc/classic.csv and doc/classic.png
 classic: netlist build/netlist/classic_generator.spice
