@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work began, by readers who had only the specification
 and the plan and who worked concrete cases by hand. Each finding below names the case that fails,
 its severity, the change made to the design or its benches, and the run or test that covers it.
-The status column gives the state of the circuit as it stands, with the run that showed it.
+The status column gives the state of the circuit with the run that showed it. Figures from runs
+before commit 464a7b2 describe the circuit before its loop was shortened (case F5); the README and
+the datasheet give the figures of the circuit as it stands.
 
 Ordinary operation
 ------------------
@@ -235,10 +237,90 @@ These cases were run on the schematic of the first whole circuit. Each is mended
        the extracted runs use KLU.
      - the step study in the timing record; met. The whole ``.ci/run`` took 30 min 14 s on 8
        cores and 220 CPU minutes, about 110 minutes on 2 cores (signoff run in ``.ci/run`` on a clean clone of commit a007235).
+   * - F5
+     - Moving the chain's RC stage behind the down-shifters does not shorten the loop that limits
+       the clock rate, because the same sensed node releases the own request's hold. At ss_cold
+       the loop of a half period was about 7.1 ns against 6.25 ns at 80 MHz, with or without the
+       move.
+     - serious, for the 80 MHz stretch row
+     - The move was not made. The model's loop budget showed that the turn-off, the handover and
+       the release must all shrink, and the loop was shortened instead (commit 464a7b2): the
+       chain became one inverter, and the shifters' rise and the buffers got faster.
+     - model sweep and loop bench, then a whole signoff run of commit 464a7b2 outside CI. Met: the
+       80 MHz stretch row at every corner, least 1.27 ns at ff_cold, with every binding row
+       held; doc/failures.rst has the budget before and after. The change had its own review,
+       below.
    * - C1
      - The README said that the classic generator loses its margin at low core supply and at the
        slow corner, which the project has not measured.
      - minor
-     - The README says what this design does. The side-by-side run of the classic generator comes
-       with the datasheet.
-     - README.
+     - The README says what this design does. A classic generator built from the same shifters,
+       buffers and switches is run beside it, sized to the same non-overlap at tt.
+     - ``make classic`` on commit 0183746, on the schematic: the classic generator has less margin
+       at the fast corners (0.65 against 0.82 ns at ff with 3.0 V analog) and more at the slow
+       ones (0.12 to 0.30 ns). doc/classic.rst and the datasheet give the run.
+
+Review of the shortened loop
+----------------------------
+
+The change of commit 464a7b2 (case F5) was reviewed by a reader who had no part in it, with
+simulations of the extracted netlist of that commit and of its parent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - Both circuit faults stopped applying: the chain resistor was gone and the limiter patch
+       expected 0.6 um limiters. The faults check failed and no fault moved the model.
+     - serious
+     - The limiter patch names the 1.2 um limiters, and the shifter_rise row holds the rise to
+       1 ns, the loop's budget for it. The model fault draws the shifter's input NMOS 1.5 um long,
+       caught by a handover budget of 2.8 ns on the model's largest non-overlap (loop_handover_max).
+     - faults check in ``.ci/run``. By hand on patched copies: shifter_rise 1.55 ns at ss_hot, and
+       loop_handover_max 3.45 ns at ss_hot (``signoff sim`` of commit b8612e1 with each patch).
+   * - S2
+     - The 25 mV flip grid put 20 to 28 of 30 fs_cold samples on a step, which read the sigma as
+       0.9 to 4.5 mV against 3.9 to 5.1 mV on a 5 mV grid.
+     - minor
+     - The flip bench steps by 10 mV from 1.05 V to 1.35 V.
+     - ``make plots`` on commit b8612e1: 19 of 400 fs_cold and 6 of 400 ss_cold figures on a step,
+       sigmas 3.7 to 4.9 mV.
+   * - S3
+     - A clk high pulse far shorter than the duty range allows can set both requests. The
+       inverted clock rises one inverter delay before the buffered clock falls, so both set
+       enables are open for that delay. At ff_cold a 1.80 ns pulse inside phase 2 set both
+       latches, and both NMOS gates stayed above half of vdda for 1.34 ns; at tt pulses of 2.42
+       to 2.62 ns did the same. The parent circuit fails the same way for 3.05 to 3.20 ns pulses.
+     - serious, outside the specified 45 to 55 % duty
+     - Not made yet. The set enables must not overlap, for example set1 on clk and the buffered
+       clk both high and set2 on both low, with a bench that sweeps the pulse width in 20 ps
+       steps around the loop delay.
+     - open, in signoff/pending. The README and the datasheet state the clock requirement.
+   * - S4
+     - Short clk pulses leave runts, the glitch that the chain's RC used to filter: at ff_cold a
+       0.8 ns high pulse took g2n down to 63.5 % of vdda. The parent made runts at 1.3 to 1.4 ns.
+       No runt overlapped the other phase.
+     - minor, outside the specified duty
+     - None in the circuit. The README no longer says that a short clock pulse gives no runt.
+     - README and datasheet.
+   * - S5
+     - The NMOS gate is not the last to cross at turn-off at every corner: the PMOS gate was last
+       by 11.0 ps at sf, 1.6 V, 3.0 V, 85 C and by 3.3 ps at ff_cold with 3.0 V analog.
+     - minor
+     - None. The non-overlap figures take the last crossing of either gate.
+     - phases prints turnoff_order_min_ps; the timing record has the figures of the CI run.
+
+Cases worked without a fault: the 80 MHz margin at ss_hot with 45 % duty (phase 1 on 0.19 ns
+before clk falls, least 0.135 ns over 20 mismatch samples, 0.145 ns with 1.2 ns clock edges), the
+80 MHz margin at the crossing corners (0.39 ns or more), the least non-overlap at the crossing
+corners (1.268 ns at ff_cold is the least), power-up at six corners in both supply orders and over
+16 mismatch samples, and the gate skew with vin at the rails (at most 139.7 ps). The reader did not
+run a whole sign-off, the function, powerdown and pulses benches, or the short-pulse sweep at the
+slow corners.
+

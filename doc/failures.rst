@@ -96,8 +96,155 @@ measurement refuses a phase outside its half period. On the extracted netlist th
 loads, and the row gives a figure at ff_cold alone (2.46 ns), with none at tt, ss_hot, ss_cold and
 fs_cold (signoff run of commit a007235). On the schematic without wire loads it gives a figure at
 tt, ff_cold and fs_cold (``make schematic`` on commit a007235).
-A shorter loop at the slow corners would cut the margin at ff_cold. The row is a stretch row and
-stays open in the pending list. No attempt to meet it has been made yet.
+The model shows where the time goes (``make model-sweep`` on commit 5aaa45c, which takes the delays
+from the loop bench on the extracted top at each corner). A half period must hold the whole loop
+along the NMOS gates, which the down-shifters sense. The turn-off runs from the withdrawn request
+through its chain, the shifter's current-limited rise and the buffer's turn-off. The handover runs
+from that gate through its down-shifter, the other latch and chain, the shifter's fast fall and the
+buffer's turn-on, and it is the non-overlap. The release runs from the on-going gate through its
+down-shifter to the latch, whose hold it lets go, so that the next clock edge can withdraw the
+request. The clock buffer and the latch's reset delay every edge alike and drop out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-off (ns)
+     - Handover (ns)
+     - Release (ns)
+     - Loop (ns)
+     - First failing frequency at 45 and 55 % duty
+   * - tt
+     - 3.25
+     - 3.27
+     - 0.55
+     - 7.07
+     - 64 MHz
+   * - ss_hot
+     - 4.52
+     - 4.51
+     - 0.80
+     - 9.82
+     - 46 MHz
+   * - ss_cold
+     - 4.03
+     - 4.60
+     - 0.78
+     - 9.41
+     - 48 MHz
+   * - ff_cold
+     - 2.42
+     - 2.53
+     - 0.42
+     - 5.37
+     - 84 MHz
+   * - fs_cold
+     - 3.38
+     - 3.90
+     - 0.61
+     - 7.89
+     - 56 MHz
+
+The loop given is the longer of the two half periods'. At the frequency where 45 % of the period
+equals it, the shorter half period no longer holds the loop, and each figure of the last column is
+within one 2 MHz step of that frequency. At 80 MHz the shorter half period is 5.63 ns, 57 % of the
+loop at ss_hot.
+
+The handover spreads by 1.8 between ff_cold and ss_hot, so keeping 1.2 ns of non-overlap at
+ff_cold leaves about 2.1 ns of handover at ss_hot, and the turn-off and release there must then fit
+in 3.5 ns against 5.3 ns. Neither the chain alone nor the RC stage moved behind the down-shifters
+(review case F5) does that. Model runs by hand on the same parameters, with delays scaled, gave the
+first failing frequency at 45 and 55 % duty and the least non-overlap at ff_cold and 40 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delays changed
+     - ss_hot
+     - ss_cold
+     - fs_cold
+     - tt
+     - Least non-overlap, ff_cold
+   * - none
+     - 46 MHz
+     - 48 MHz
+     - 56 MHz
+     - 64 MHz
+     - 2.53 ns
+   * - chain's off edge removed
+     - 54 MHz
+     - 56 MHz
+     - 68 MHz
+     - 76 MHz
+     - 2.53 ns
+   * - both chain edges removed
+     - 66 MHz
+     - 72 MHz
+     - 88 MHz
+     - 94 MHz
+     - 1.52 ns
+   * - chains at 0.13 (one inverter), shifters' rise and buffers at 0.6
+     - 82 MHz
+     - 84 MHz
+     - above 100 MHz
+     - above 100 MHz
+     - 1.39 ns
+
+Only the last reaches 80 MHz at every corner with 1.2 ns or more at ff_cold, so one attempt was
+made in that direction (commit 464a7b2). The chain's resistor, MOS capacitor and middle inverter
+were removed, so that one 4/2 inverter drives both shifters straight from the request. The
+shifter's latch PMOS went from 1/0.5 to 2/0.5, its limiters from 0.6/0.5 to 1.2/0.5 and its input
+NMOS from 4.5/1 to 4.5/0.5, which holds the flip supply against twice the pull-up current. Both
+gate buffers were retapered so that the gates of a switch still turn on together. The NMOS gate is
+meant to turn off last, which does not hold at every corner (case S5 of the design review, and
+the turn-off order in the timing record). The layout followed. The loop bench on the new extracted top gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-off (ns)
+     - Handover (ns)
+     - Release (ns)
+     - Loop (ns)
+     - First failing frequency at 45 and 55 % duty
+   * - tt
+     - 1.40
+     - 1.71
+     - 0.58
+     - 3.70
+     - above 100 MHz
+   * - ss_hot
+     - 1.94
+     - 2.47
+     - 0.83
+     - 5.24
+     - 86 MHz
+   * - ss_cold
+     - 1.65
+     - 2.53
+     - 0.81
+     - 4.99
+     - 88 MHz
+   * - ff_cold
+     - 1.04
+     - 1.30
+     - 0.44
+     - 2.78
+     - above 100 MHz
+   * - fs_cold
+     - 1.31
+     - 2.00
+     - 0.64
+     - 3.96
+     - above 100 MHz
+
+A whole ``signoff run signoff/clockphase.toml`` on commit 464a7b2, outside CI, met every binding
+row at every corner on the extracted netlist, and the 80 MHz stretch row at all five with at least
+1.27 ns (ff_cold). The change was kept. It costs margin at ff_cold, where the least non-overlap fell
+from 2.46 ns to 1.27 ns. On the schematic without wire loads it is 0.79 ns there, below the 1 ns
+limit, so the drawn wiring carries part of the non-overlap. Power at tt fell from 0.731 mW to
+0.670 mW.
 
 A short pd pulse skipped the release synchroniser
 -------------------------------------------------
@@ -150,3 +297,14 @@ commit 722f382), and even at 10 ps by up to 0.09 mV in 5 samples at fs_cold (sig
 0f3ba1b), with the operating point that each step ends in. A new mismatch draw moves it by about
 1 mV. The bench now reads a device of its own whose terminals sit on fixed sources, whose threshold
 stayed the same to six digits over every step of the worst of those samples at 30 ps.
+
+Flip supply steps too coarse for the faster shifter
+---------------------------------------------------
+
+The faster shifter of commit 464a7b2 goes from no flip at all to a flip within 5 ns over about
+20 mV of core supply. The flip bench stepped the supply by 50 mV, so a failing step seldom had an
+edge to interpolate from, and the figure fell on the passing step, an upper bound. Steps of 25 mV
+still left 73 to 86 of the 100 fs_cold samples of each shifter on a step (whole signoff run of
+commit 464a7b2), which made the sigma too small. The bench now steps by 10 mV from 1.05 V to
+1.35 V, and 6 of 400 shifter figures at ss_cold and 19 of 400 at fs_cold fall on a step (``make
+plots`` on commit b8612e1). The 31 steps cost about 2.6 times the CPU time of the 12.

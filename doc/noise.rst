@@ -11,7 +11,7 @@ Estimate and small-signal check
 -------------------------------
 
 kT/C of 1 pF is the estimate. It is checked against a ``.noise`` analysis of switch 1 held closed
-(``make noise``, which runs ``benches/noise.sp`` through ``benches/noise.py``). The run takes the
+(``make noise`` on commit 5aaa45c, which runs ``benches/noise.sp`` through ``benches/noise.py``). The run takes the
 schematic netlist of the transmission gate with its gates at the rails from ideal sources, vin
 through 50 ohm at mid-scale (1.65 V) and the MIM on vsamp, at tt with typical passives, 3.3 V and no
 mismatch. The output noise at vsamp is integrated from 1 Hz to 1 PHz. The device models keep noise
