@@ -195,9 +195,9 @@ made in that direction (commit 464a7b2). The chain's resistor, MOS capacitor and
 were removed, so that one 4/2 inverter drives both shifters straight from the request. The
 shifter's latch PMOS went from 1/0.5 to 2/0.5, its limiters from 0.6/0.5 to 1.2/0.5 and its input
 NMOS from 4.5/1 to 4.5/0.5, which holds the flip supply against twice the pull-up current. Both
-gate buffers were retapered so that the gates of a switch still turn on together. The NMOS gate is
-meant to turn off last, which does not hold at every corner (case S5 of the design review, and
-the turn-off order in the timing record). The layout followed. The loop bench on the new extracted top gave:
+gate buffers were retapered so that the gates of a switch still turn on together. The NMOS gate still
+turns off last at the five corners, by 1.7 ps at ff_cold, but not at every crossing of the ranges
+(case S5 of the design review, and the turn-off order in the timing record). The layout followed. The loop bench on the new extracted top gave:
 
 .. list-table::
    :header-rows: 1

@@ -127,13 +127,16 @@ against 83 s for the default solver, and its figures agreed within 0.01 ps.
 Whole run
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit a007235, with every row on the extracted netlist,
-took 30 min 14 s of wall time on the 8-core development machine and 220 CPU minutes (218 min user,
-2.4 min system); signoff's spec stage took 29 minutes (1742 s) of the wall time. Each ngspice run takes one
-thread, so a 2-core machine needs about 110 minutes, close to CI's limit of 120 minutes. The longest
-single run took 493 s (powerdown), so the run count and not the longest run sets that time.
+The whole ``.ci/run`` on a clean clone of commit 7c21c0b, with every row on the extracted netlist,
+took 15 min 32 s of wall time on the 8-core development machine and 112.7 CPU minutes (111.1 min
+user, 1.6 min system); signoff's spec stage took 854 s of the wall time. Each ngspice run takes one
+thread, so a 2-core machine needs about 57 minutes, within CI's limit of 120 minutes. The run of
+commit a007235, before the loop was shortened, took 30 min 14 s and 220 CPU minutes: the shorter
+loop's faster edges cut the time of every whole-circuit bench by half or more, while the flip
+bench's 31 supply steps in place of 9 added about 11 minutes.
 
-The time of each bench is the sum over its runs, taken from the run folders of the same CI run:
+The time of each bench is the sum over its runs, taken from the file times of the run folders of
+the same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -142,42 +145,46 @@ The time of each bench is the sum over its runs, taken from the run folders of t
      - Runs
      - Minutes, all runs
      - Longest run
+   * - flip (ss_cold and fs_cold, 100 samples each, 31 supply steps)
+     - 200
+     - 45.0
+     - 16 s
    * - phases (10 at 40 MHz, 10 at 80 MHz, 100 mismatch samples, 1 for power)
      - 121
-     - 72.6
-     - 56 s
+     - 21.1
+     - 16 s
    * - powerdown
      - 5
-     - 38.9
-     - 493 s
-   * - flip (ss_cold and fs_cold, 100 samples each)
-     - 200
-     - 34.0
-     - 13 s
-   * - function
-     - 5
-     - 32.0
-     - 414 s
+     - 11.8
+     - 144 s
    * - powerup (forced latches)
      - 30
-     - 26.9
-     - 64 s
+     - 9.9
+     - 22 s
+   * - function
+     - 5
+     - 9.9
+     - 124 s
    * - pulses
      - 5
-     - 15.9
-     - 201 s
-   * - ron
-     - 1
-     - 1.3
-     - 77 s
+     - 7.7
+     - 95 s
+   * - model (blocks, model and the whole circuit at two duties)
+     - 5
+     - 2.4
+     - 31 s
+   * - loop (blocks and model)
+     - 5
+     - 1.0
+     - 13 s
    * - level_shifter (shifter_rise)
      - 5
-     - 0.9
-     - 14 s
-   * - phases of the drawn configuration
-     - 3
-     - 0.9
-     - 19 s
+     - 0.4
+     - 6 s
+   * - ron
+     - 1
+     - 0.4
+     - 22 s
 
 Turn-off order
 --------------
@@ -185,24 +192,25 @@ Turn-off order
 The phases bench prints the turn-off order of each switch: its NMOS gate's crossing less its PMOS
 gate's crossing, the least over every handover. A negative figure means that the PMOS gate crossed
 last, which the loop does not see; the non-overlap figures take the last crossing of either gate,
-so they hold either way. On the extracted netlist (signoff run in ``.ci/run`` of commit a007235)
-the least figures were:
+so they hold either way. On the extracted netlist (signoff run in ``.ci/run`` of commit 7c21c0b)
+the least figures at 40 MHz were:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
      - fs_cold
    * - NMOS less PMOS crossing
-     - -26.5 ps
-     - +11.1 ps
-     - -13.5 ps
-     - -37.7 ps
-     - -5.5 ps
+     - +10.3 ps
+     - +31.2 ps
+     - +21.1 ps
+     - +1.7 ps
+     - +21.9 ps
 
-The worst case is the PMOS gate 38 ps after its NMOS gate at ff_cold, about 1.5 % of the least
-non-overlap there (2.46 ns).
+The NMOS gate crosses last at every corner, by only 1.7 ps at ff_cold. At crossings of the ranges
+the PMOS gate can be last, by 11.0 ps at sf, 1.6 V, 3.0 V, 85 C and by 3.3 ps at ff_cold with 3.0 V
+analog (case S5 of the design review).

@@ -1,0 +1,469 @@
+clockphase datasheet
+====================
+
+clockphase is a two-phase non-overlapping clock generator and switch driver for the sampling front
+end of a switched-capacitor ADC on SKY130. It takes the 1.8 V core clock and drives two 3.3 V
+transmission gates around a 1 pF MIM sampling capacitor. Phase 1 connects vin to the capacitor's top
+plate (vsamp) while clk is high, and phase 2 connects vsamp to vout while clk is low. Its main figure
+is the non-overlap at the switch gates, which holds at every corner because the delays of the level
+shifters and gate buffers lie inside the loop that sets it.
+
+Function
+--------
+
+Each phase has a request latch in the core domain. Request 1 is set while clk is high, pd is low,
+the NMOS gate of switch 2 (g2n) is seen low through its down-shifter, and request 2 is withdrawn.
+It is then held until g1n is seen high, and falls with clk after that. Request 2 mirrors it on the
+low level of clk. Each request drives a chain of one inverter, whose output (drive1 or drive2) feeds
+both level shifters of its phase. The chain adds no delay of its own, because the shifters and
+buffers inside the loop already give the non-overlap, and every added delay would lower the highest
+clock rate. Each shifter drives a tapered gate buffer, with three stages for the NMOS gate and two
+for the PMOS gate, so both gates of a switch take each edge from the same drive edge.
+
+The loop of one handover therefore runs from the off-going request through its chain, shifter and
+buffer to its NMOS gate, back through that phase's down-shifter to the other latch, and through the
+other chain, shifter and buffer to the on-going gates. The non-overlap is the second half of that
+loop. It cannot fall below the delay of the down-shifter, the latch, the drive inverter, the
+shifter's fast falling edge and the buffer's turn-on, whatever the shifters' rise and fall delays
+do.
+
+::
+
+              core domain (vdd)                                 analog domain (vdda)
+
+   clk ─┬─► request latch 1 ─► inverter ─► drive1 ─┬─► level shifter ─► buffer, 3 stages ─► g1n ─┐
+        │                                          └─► level shifter ─► buffer, 2 stages ─► g1p ─┤ switch 1: vin to vsamp
+   pd ──┤   set: g2n seen low, request 2 withdrawn; held until g1n seen high                     │
+        │                                                                                        │ 1 pF MIM: vsamp to vss
+        └─► request latch 2 ─► inverter ─► drive2 ─┬─► level shifter ─► buffer, 3 stages ─► g2n ─┤
+                                                   └─► level shifter ─► buffer, 2 stages ─► g2p ─┘ switch 2: vsamp to vout
+            set: g1n seen low, request 1 withdrawn; held until g2n seen high
+
+      g1n ─► down-shifter 1 ─► both latches            g2n ─► down-shifter 2 ─► both latches
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - clk
+     - input
+     - vdd
+     - core clock, up to 40 MHz, 45 to 55 % duty; phase 1 follows its high level
+   * - pd
+     - input
+     - vdd
+     - power-down, static; high opens both switches at once, and its release is synchronised to clk
+   * - vin
+     - analog
+     - vdda
+     - sampled input pin, 0 V to vdda
+   * - vout
+     - analog
+     - vdda
+     - converter side of the phase-2 switch
+   * - vdd
+     - supply
+     -
+     - core supply, 1.6 to 1.95 V
+   * - vdda
+     - supply
+     -
+     - analog supply, 3.0 to 3.6 V
+   * - vss
+     - ground
+     -
+     - common ground and substrate
+
+The switch gates (g1n, g1p, g2n, g2p) and vsamp are labelled nets of the top cell. pd must be high
+while the supplies ramp.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - core supply vdd
+     - 1.6 to 1.95 V
+   * - analog supply vdda
+     - 3.0 to 3.6 V
+   * - temperature
+     - -40 to 85 C
+   * - clock frequency
+     - up to 40 MHz, and 80 MHz as a stretch goal
+   * - clock duty
+     - 45 to 55 %
+
+clk must have no high or low time far below the duty range. A clk high pulse of about 1.8 ns at
+ff_cold or 2.5 ns at tt sets both requests at once, because the two set enables overlap for one
+inverter delay, and the phases overlap for up to 1.9 ns. A pulse shorter than the loop can leave a
+runt on the gates. The fix, set enables that cannot overlap, is not built yet.
+
+Every figure below is taken at five corners. tt is typical process at 27 C, 1.8 V and 3.3 V.
+ss_hot (85 C) and ss_cold (-40 C) are slow process at 1.6 V and 3.0 V with high passives. ff_cold is
+fast process at -40 C, 1.95 V and 3.6 V with low passives. fs_cold is fast NMOS and slow PMOS at
+-40 C, 1.6 V and 3.6 V, where the level shifters need the most core supply.
+
+Timing
+------
+
+After pd is released, request 1 is set at the second rising edge of clk, and the phases then
+alternate with the clock. In the diagram the gates lag the clock by the loop delays, which are not
+to scale.
+
+::
+
+                release        first rise          second rise
+   pd    ‾‾‾‾‾‾‾‾‾\______________________________________________________________________
+   clk   ___/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\______
+   g1n   _________________________________________________/‾‾‾‾‾‾\____________/‾‾‾‾‾‾\___
+   g1p   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______/‾‾‾‾‾‾‾‾‾‾‾‾\______/‾‾‾
+   g2n   ___________________________________________________________/‾‾‾‾‾‾\_____________
+   g2p   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______/‾‾‾‾‾‾‾‾‾‾‾‾‾
+
+The non-overlap runs from the last 50 % crossing of either gate of the phase turning off to the
+first 50 % crossing of either gate of the phase turning on. The loop senses only the NMOS gate,
+which is the last of its pair to turn off at the five corners, by 1.7 ps at ff_cold and by up to
+31 ps elsewhere, but not at every crossing of the ranges. The non-overlap figures therefore take
+the last crossing of either gate.
+
+.. image:: gates.png
+
+The plot shows the four gates around both handovers at tt on the extracted netlist, at 40 MHz with
+45 % duty (``make plots``, which runs the phases bench through ``signoff sim`` and draws with
+doc/plots/gates.py, on commit b8612e1). The non-overlap there is 1.71 ns at the rising edge and
+1.72 ns at the falling edge.
+
+Electrical characteristics
+--------------------------
+
+Each figure names its source and its run. Extracted figures are from the extracted netlist of the
+drawn top, with its wiring capacitance, in ``signoff run signoff/clockphase.toml`` of ``.ci/run``
+on a clean clone of commit 7c21c0b. The level shifter's figures are from its schematic in
+the same run, because those benches instance the shifter alone. Min and max are over the five
+corners and name the corner, and typ is tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Source
+   * - Least non-overlap
+     - 40 MHz, 45 and 55 % duty
+     - 1.27 ns, ff_cold
+     - 1.71 ns
+     - 2.55 ns, ss_cold
+     - extracted
+   * - Largest non-overlap
+     - 40 MHz, 45 and 55 % duty
+     - 1.28 ns, ff_cold
+     - 1.72 ns
+     - 2.57 ns, ss_cold
+     - extracted
+   * - Gate skew, NMOS to PMOS gate of a switch
+     - vin at 0 V, vdda/2 and vdda
+     - 63 ps, ff_cold
+     - 92 ps
+     - 140 ps, ss_hot
+     - extracted
+   * - Least non-overlap at 80 MHz
+     - 45 and 55 % duty
+     - 1.27 ns, ff_cold
+     - 1.71 ns
+     - 2.55 ns, ss_cold
+     - extracted
+   * - Track error
+     - sine of fclk/64 through 50 ohm
+     - 0.97 mV, ff_cold
+     - 1.85 mV
+     - 4.41 mV, ss_cold
+     - extracted
+   * - Switch on-resistance
+     - 0 V to vdda, ss_hot only
+     -
+     -
+     - 157 ohm
+     - extracted
+   * - Power from both supplies
+     - 40 MHz, tt only
+     -
+     - 0.670 mW
+     -
+     - extracted
+   * - Shifter rise delay
+     - loaded by a buffer input
+     - 0.40 ns, ff_cold
+     - 0.54 ns
+     - 0.74 ns, ss_hot
+     - level shifter schematic
+   * - Model's least non-overlap
+     - 40 MHz, 45 and 55 % duty
+     - 1.29 ns, ff_cold
+     - 1.71 ns
+     - 2.52 ns, ss_cold
+     - model
+   * - Model against extracted circuit
+     - largest difference in non-overlap
+     - 2.4 ps, tt
+     - 2.4 ps
+     - 24.3 ps, ss_hot
+     - model and extracted
+
+Mismatch
+--------
+
+Over 100 mismatch samples with a fixed seed, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Mean
+     - Sigma
+     - Limit
+     - Source
+   * - Least non-overlap
+     - ff_cold
+     - 1.26 ns
+     - 7.0 ps
+     - mean less 4 sigma at least 0.6 ns
+     - extracted
+   * - Flip supply, each of 4 shifters
+     - ss_cold, 3.6 V
+     - 1.137 to 1.139 V
+     - 4.1 to 4.9 mV
+     - mean plus 4 sigma at most 1.5 V
+     - level shifter schematic
+   * - Flip supply, each of 4 shifters
+     - fs_cold, 3.6 V
+     - 1.197 to 1.198 V
+     - 3.7 to 4.7 mV
+     - mean plus 4 sigma at most 1.5 V
+     - level shifter schematic
+
+The flip supply is the lowest core supply at which a shifter flips within 5 ns. The bench steps the
+core supply by 10 mV from 1.05 V to 1.35 V, and the measurement interpolates the delay between the
+last failing and the first passing step. Where the failing step gives no edge at all, it takes the
+passing step, which is an upper bound. Of the 400 shifter figures, 6 at ss_cold and 19 at fs_cold
+are such bounds. The worst mean plus four sigma is 1.159 V at ss_cold and 1.217 V at fs_cold, within
+the 1.35 V stretch goal.
+
+.. image:: flip.png
+
+The histogram shows the flip supply of every shifter over the 100 samples at ss_cold and at fs_cold,
+both at 3.6 V (``make plots``, doc/plots/flip.py, on commit b8612e1).
+
+Clock frequency and duty
+------------------------
+
+The real-number model (model/clockphase.sv) takes every delay of the loop from block simulations at
+the corner, on the leaf schematics loaded with the extracted wiring of their drawn instances. A
+half period must hold the whole loop: the off-going phase's turn-off, the handover to the other
+NMOS gate, and the on-going gate seen high, which releases its request's hold. When the clock edge
+comes first, the request is withdrawn late, the gates slip against the clock and a pulse is lost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop of one half period (ns)
+     - First failing frequency, 50 % duty
+     - First failing frequency, 45 and 55 % duty
+     - Least non-overlap below it (ns)
+   * - tt
+     - 3.70
+     - above 100 MHz
+     - above 100 MHz
+     - 1.71
+   * - ss_hot
+     - 5.24
+     - 94 MHz
+     - 86 MHz
+     - 2.46
+   * - ss_cold
+     - 4.99
+     - 98 MHz
+     - 88 MHz
+     - 2.52
+   * - ff_cold
+     - 2.78
+     - above 100 MHz
+     - above 100 MHz
+     - 1.29
+   * - fs_cold
+     - 3.96
+     - above 100 MHz
+     - above 100 MHz
+     - 1.99
+
+.. image:: model_sweep.png
+
+The sweep runs the model from 1 to 100 MHz at 40 to 60 % duty, 20 clock periods a point
+(``make model-sweep`` on commit b8612e1, which runs the loop bench at each corner for the
+parameters and then model/sweep.py). The non-overlap stays flat up to the frequency at which the
+loop no longer fits in the shorter half period. At 80 MHz with 45 % duty the high time is 5.63 ns,
+and the longest loop, 5.24 ns at ss_hot, fits in it. The extracted circuit agrees: the 80 MHz
+stretch row is met at every corner, with 1.27 ns at ff_cold. The margin at ss_hot is small. There
+phase 1 turns on 0.19 ns before clk falls, and 0.135 ns before it in the worst of 20 mismatch
+samples (runs of the design review on the extracted netlist of commit 464a7b2). doc/failures.rst
+gives the loop before and after it was shortened for this.
+
+The model agrees with the extracted circuit on the non-overlap at 40 MHz, 45 and 55 % duty, within
+24.3 ps at every corner (row model_agreement, limit 150 ps, model bench in the same run).
+
+Power-down and power-up
+-----------------------
+
+pd high clears both requests at once, whatever state the latches and the clock are in, so both
+switches open after the turn-off path of the loop. It also sets both flip-flops of the release
+synchroniser, so that a release always waits for two rising edges of clk, however short the pd
+pulse was, and request 1 always sets first. The first phase-1 pulse is therefore whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - tt
+     - Worst
+     - Limit
+     - Source
+   * - pd high with clk running or stopped
+     - gate distance from its off rail, % of vdda
+     - 0.013 %
+     - 0.015 %, ss_hot
+     - at most 5 %
+     - extracted
+   * - pd released at 8 points over the period, both supply orders
+     - least non-overlap
+     - 1.71 ns
+     - 1.27 ns, ff_cold
+     - at least 1 ns
+     - extracted
+   * - pd pulses of 2 and 10 ns ending near either clock edge
+     - least non-overlap
+     - 1.71 ns
+     - 1.27 ns, ff_cold
+     - at least 1 ns
+     - extracted
+   * - the same pulses
+     - rising clk edges before the first phase
+     - 2
+     - 2
+     - at least 2
+     - extracted
+   * - the same pulses
+     - releases that start with phase 2
+     - 0
+     - 0
+     - none
+     - extracted
+   * - power-up with a request forced set, both supply orders
+     - gate distance from its off rail while pd is high
+     - 0.028 %
+     - 0.030 %, ss_hot
+     - at most 5 %
+     - extracted
+   * - the same power-up
+     - least non-overlap after pd falls
+     - 1.71 ns
+     - 1.27 ns, ff_cold
+     - at least 1 ns
+     - extracted
+
+The supplies must ramp with pd high. Power-up from 0 V in both supply orders was also run over 30
+mismatch samples at tt and at ff, 85 C, 3.6 V on the extracted netlist (``make powerup-mismatch``
+on commit b7b0f26). No switch gate left its off rail by more than 0.016 % of vdda while pd was high,
+and the least non-overlap after pd fell was 1.41 ns.
+
+Sampling noise
+--------------
+
+The sampled value carries the thermal noise of the input path, kT/C of the 1 pF capacitor, whatever
+the switch resistance: 56.7 uV rms at -40 C, 64.4 uV at 27 C and 70.3 uV at 85 C. This is an
+estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient
+run. A ``.noise`` analysis of switch 1 held closed at tt, on the schematic (``make noise`` on commit
+5aaa45c, whose switch is unchanged since), reads about 0.9 of kT/C in rms at mid-scale. It cannot confirm the estimate: the kit's
+fully-on nfet_g5v0d10v5 gives its channel a negative thermal noise, so with vin at 0 V the integral
+is negative, and the analysis leaves out charge injection and the opening instant. doc/noise.rst
+gives the figures.
+
+Comparison with the classic generator
+-------------------------------------
+
+The classic generator closes its loop with two cross-coupled NANDs fed back from their own core-side
+outputs through inverter delay chains. Its level shifters, buffers and switches sit outside the
+loop, so the non-overlap at the switch gates is the chain delay less the difference between the
+shifters' rising and falling delays, which the loop does not see. clockphase instead releases each
+request only when the other phase's 3.3 V NMOS gate is seen low, so every delay from the latch to
+the gates lies inside the loop, and holds a request until its own gate is seen high, so a pd
+release gives a whole first pulse. Its delay chain shrinks to one inverter, because
+the shifters and buffers already give the non-overlap.
+
+The cell classic puts a classic generator, with four delay stages a phase, in front of the same
+shifters, buffers, switches and capacitor. Its stages are sized to the same least non-overlap at
+tt (``make classic`` on commit 0183746, schematic netlists without wire loads or mismatch, 40 MHz
+at 45 and 55 % duty).
+
+.. image:: classic.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least non-overlap, clockphase (ns)
+     - Least non-overlap, classic (ns)
+   * - tt
+     - 1.03
+     - 1.03
+   * - ss_hot
+     - 1.46
+     - 1.58
+   * - ss_cold
+     - 1.42
+     - 1.72
+   * - ff_cold
+     - 0.79
+     - 0.73
+   * - fs_cold
+     - 1.18
+     - 1.47
+   * - ff (1.95 V, 3.0 V, -40 C)
+     - 0.82
+     - 0.65
+
+The classic generator loses its margin where its chain is fastest and the shifters' edges differ
+most. At fast process with 1.95 V core and 3.0 V analog it keeps 0.65 ns against 0.82 ns, and
+lowering vdda from 3.6 V to 3.0 V at that corner costs it 0.08 ns while clockphase gains 0.03 ns.
+It is not worse at the slow corners, where its chain of gate delays slows more than the loop of
+clockphase and gives 0.12 to 0.30 ns more non-overlap. Over the six corners clockphase spans 0.79
+to 1.46 ns and the classic generator 0.65 to 1.72 ns, a spread 1.6 times as wide. Without the drawn
+wiring both fall below 1 ns at the fast corners; clockphase meets its rows with the wiring of its
+layout, which the classic cell does not have. The gate skew, set by the same buffers, differs by 1
+to 3 ps. doc/classic.rst describes the run.
+
+Layout
+------
+
+.. image:: layout.png
+
+The drawn core measures 85 x 79 um (0.0067 mm2). The switches sit at the bottom with the capacitor
+between them, the gate buffers stand on their switch, the shifters and down-shifter of each phase
+above them, and the phase generator on top. The phase-2 path mirrors the phase-1 path about the
+capacitor's centre line. The extracted netlist holds 805 fF of wiring capacitance, which lengthens
+the loop, so the extracted non-overlap is 0.68 ns longer than the schematic's at tt and 0.48 ns
+longer at ff_cold, where the schematic without wiring gives only 0.79 ns. The layout is therefore
+part of the non-overlap guarantee.
