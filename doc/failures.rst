@@ -11,9 +11,11 @@ With a delay chain of three inverters and an early level shifter, the schematic 
 least non-overlap of 1.03 ns against the limit of 1.0 ns, and 1.38 ns at tt (phases bench, run by
 hand outside sign-off). Gate delay spread the loop by about
 1.9 between ff_cold and the slow corners, so more inverters would have pushed the slow corners
-up as fast as they lifted ff_cold. A 20 kohm high-poly resistor into a 2/2 um MOS capacitor now
-sits in each chain. It adds about 0.75 ns at every corner, which lifted the least non-overlap to
-1.78 ns at ff_cold and 2.14 ns at tt, with 2.78 ns at ss_hot, in the same runs.
+up as fast as they lifted ff_cold. A 20 kohm high-poly resistor into a 2/2 um MOS capacitor was
+put in each chain. It added about 0.75 ns at every corner, which lifted the least non-overlap to
+1.78 ns at ff_cold and 2.14 ns at tt, with 2.78 ns at ss_hot, in the same runs. The resistor and
+capacitor were removed again when the loop was shortened for 80 MHz (see the entry on phase 1
+late at 80 MHz below).
 
 Measures inside a control block cannot read parameters
 ------------------------------------------------------
