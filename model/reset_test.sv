@@ -33,26 +33,7 @@ module reset_test #(`CLOCKPHASE_PARAMETERS);
   string fail_reason = "";
   string status;
 
-  clockphase_model #(`CLOCKPHASE_OVERRIDES) dut (
-    .clk(clk), .pd(pd), .g1n(g1n), .g1p(g1p), .g2n(g2n), .g2p(g2p)
-  );
-
-  gate_probe #(.vdda(vdda)) probe1n (
-    .segment(dut.gate1n.segment), .since(dut.gate1n.since), .from(dut.gate1n.from),
-    .slope(dut.gate1n.slope), .above(dut.gate1n.above)
-  );
-  gate_probe #(.vdda(vdda)) probe1p (
-    .segment(dut.gate1p.segment), .since(dut.gate1p.since), .from(dut.gate1p.from),
-    .slope(dut.gate1p.slope), .above(dut.gate1p.above)
-  );
-  gate_probe #(.vdda(vdda)) probe2n (
-    .segment(dut.gate2n.segment), .since(dut.gate2n.since), .from(dut.gate2n.from),
-    .slope(dut.gate2n.slope), .above(dut.gate2n.above)
-  );
-  gate_probe #(.vdda(vdda)) probe2p (
-    .segment(dut.gate2p.segment), .since(dut.gate2p.since), .from(dut.gate2p.from),
-    .slope(dut.gate2p.slope), .above(dut.gate2p.above)
-  );
+  `PROBED_CLOCKPHASE
 
   task fail(input real time_ps, input string reason);
     if (fail_time < 0.0 || time_ps < fail_time) begin

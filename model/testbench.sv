@@ -71,6 +71,28 @@ module gate_probe #(parameter real vdda = 3.3) (
 endmodule
 
 
+// the model and a probe on each of its gates, as every bench instances them
+`define PROBED_CLOCKPHASE \
+  clockphase_model #(`CLOCKPHASE_OVERRIDES) dut ( \
+    .clk(clk), .pd(pd), .g1n(g1n), .g1p(g1p), .g2n(g2n), .g2p(g2p) \
+  ); \
+  gate_probe #(.vdda(vdda)) probe1n ( \
+    .segment(dut.gate1n.segment), .since(dut.gate1n.since), .from(dut.gate1n.from), \
+    .slope(dut.gate1n.slope), .above(dut.gate1n.above) \
+  ); \
+  gate_probe #(.vdda(vdda)) probe1p ( \
+    .segment(dut.gate1p.segment), .since(dut.gate1p.since), .from(dut.gate1p.from), \
+    .slope(dut.gate1p.slope), .above(dut.gate1p.above) \
+  ); \
+  gate_probe #(.vdda(vdda)) probe2n ( \
+    .segment(dut.gate2n.segment), .since(dut.gate2n.since), .from(dut.gate2n.from), \
+    .slope(dut.gate2n.slope), .above(dut.gate2n.above) \
+  ); \
+  gate_probe #(.vdda(vdda)) probe2p ( \
+    .segment(dut.gate2p.segment), .since(dut.gate2p.since), .from(dut.gate2p.from), \
+    .slope(dut.gate2p.slope), .above(dut.gate2p.above) \
+  );
+
 module testbench #(`CLOCKPHASE_PARAMETERS);
 
   localparam real power_up_ps = 20000.0;
@@ -95,26 +117,7 @@ module testbench #(`CLOCKPHASE_PARAMETERS);
   integer handovers = 0;
   real high_min, high_max, low_min, low_max, high_order, low_order;
 
-  clockphase_model #(`CLOCKPHASE_OVERRIDES) dut (
-    .clk(clk), .pd(pd), .g1n(g1n), .g1p(g1p), .g2n(g2n), .g2p(g2p)
-  );
-
-  gate_probe #(.vdda(vdda)) probe1n (
-    .segment(dut.gate1n.segment), .since(dut.gate1n.since), .from(dut.gate1n.from),
-    .slope(dut.gate1n.slope), .above(dut.gate1n.above)
-  );
-  gate_probe #(.vdda(vdda)) probe1p (
-    .segment(dut.gate1p.segment), .since(dut.gate1p.since), .from(dut.gate1p.from),
-    .slope(dut.gate1p.slope), .above(dut.gate1p.above)
-  );
-  gate_probe #(.vdda(vdda)) probe2n (
-    .segment(dut.gate2n.segment), .since(dut.gate2n.since), .from(dut.gate2n.from),
-    .slope(dut.gate2n.slope), .above(dut.gate2n.above)
-  );
-  gate_probe #(.vdda(vdda)) probe2p (
-    .segment(dut.gate2p.segment), .since(dut.gate2p.since), .from(dut.gate2p.from),
-    .slope(dut.gate2p.slope), .above(dut.gate2p.above)
-  );
+  `PROBED_CLOCKPHASE
 
   function real rise_at(input integer k);
     rise_at = power_up_ps + k * period;
