@@ -10,7 +10,7 @@ STIMULI = benches/powerdown_stimulus.spice benches/pulses_stimulus.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout picture typical schematic blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
+.PHONY: all netlist layout picture typical schematic sampling blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
 
 all: netlist layout
 
@@ -57,6 +57,10 @@ typical: netlist layout
 # the whole-circuit rows on the schematic at every corner, without mismatch, beside the extracted ones
 schematic: netlist $(STIMULI)
 	$(SIM) phases function ron --schematic --samples 0 --out build/schematic
+
+# outside sign-off: both sampling decks at every corner, extracted, for the datasheet
+sampling: netlist layout
+	$(SIM) sampling sampling_dc --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --samples 0 --out build/sampling -j 3
 
 blocks: netlist
 	@for block in $(BLOCKS); do $(SIM) $$block --corner tt --samples 0 || exit 1; done

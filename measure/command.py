@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchored, flip, power, powerdown, pulses, resistance, track
+from . import anchored, flip, power, powerdown, pulses, resistance, sampling, track
 from .errors import MeasureError
 from .waveform import read
 
@@ -79,6 +79,36 @@ def pulses_bench(directory, skip):
     }, []
 
 
+def sampling_bench(directory, skip):
+    waveform = read(directory / "sampling.txt", anchored.COLUMNS + sampling.SINE_COLUMNS)
+    found = sampling.sine(waveform, skip)
+    figures = {}
+    for prefix, result in (("", found["converter"]), ("held_", found["held"])):
+        figures[f"{prefix}sfdr_db"] = result.sfdr_db
+        figures[f"{prefix}thd_db"] = result.thd_db
+        figures[f"{prefix}sndr_db"] = result.sndr_db
+        figures[f"{prefix}enob_bits"] = result.enob_bits
+        figures[f"{prefix}spur_order"] = float(result.spur_order)
+    figures["input_bins"] = float(found["bins"])
+    figures["nonoverlap_min_ns"] = found["nonoverlap_min"] * 1e9
+    return figures, []
+
+
+def sampling_dc_bench(directory, skip):
+    waveform = read(directory / "sampling_dc.txt", anchored.COLUMNS + sampling.DC_COLUMNS)
+    line = sampling.levels(waveform, skip)
+    return {
+        "offset_mv": line.offset * 1e3,
+        "gain_error_pct": (line.gain - 1) * 100,
+        "residual_max_mv": line.residual_max * 1e3,
+        "error_max_mv": line.error_max * 1e3,
+        "error_low_mv": line.error_low * 1e3,
+        "error_high_mv": line.error_high * 1e3,
+        "settling_max_mv": line.settling_max * 1e3,
+        "feedthrough_pct": sampling.feedthrough(waveform) * 100,
+    }, []
+
+
 BENCHES = {
     "phases": phases,
     "function": function,
@@ -87,6 +117,8 @@ BENCHES = {
     "powerdown": powerdown_bench,
     "powerup": powerup_bench,
     "pulses": pulses_bench,
+    "sampling": sampling_bench,
+    "sampling_dc": sampling_dc_bench,
 }
 
 

@@ -5,9 +5,11 @@ import pytest
 
 from conftest import ROOT
 from measure.flip import STEP_MV
+from test_measure_sampling import dc_columns
 
 FLIP = ROOT / "doc" / "plots" / "flip.py"
 GATES = ROOT / "doc" / "plots" / "gates.py"
+HELD_ERROR = ROOT / "doc" / "plots" / "held_error.py"
 PNG = b"\x89PNG"
 
 RUN_HEADER = """* run at fs, 1.6 V, -40 C, res high, cap high
@@ -142,3 +144,28 @@ def test_gates_refuses_missing_file(tmp_path):
 def test_gates_refuses_garbled_file(tmp_path, case):
     output = tmp_path / "gates.png"
     assert_refused(plot(GATES, ROOT / "tests" / "cases" / case, output), output)
+
+
+# held error against vin
+
+def test_held_error_draws_each_corner(tmp_path, waves):
+    for corner, offset in (("tt", -0.08), ("ss_hot", -0.1)):
+        (tmp_path / corner).mkdir()
+        columns = dc_columns(waves, lambda source, offset=offset: offset + 1.06 * source)
+        waves.write(tmp_path / corner / "sampling_dc.txt", columns)
+    output = tmp_path / "held_error.png"
+
+    done = plot(HELD_ERROR, output, tmp_path / "tt", tmp_path / "ss_hot")
+
+    assert done.returncode == 0, done.stderr
+    assert output.read_bytes().startswith(PNG)
+    assert "tt: residual 0.00 mV, error -80.0 mV at 0 V" in done.stdout
+    assert "ss_hot: residual 0.00 mV, error -100.0 mV at 0 V" in done.stdout
+
+
+def test_held_error_refuses_missing_run(tmp_path, waves):
+    (tmp_path / "tt").mkdir()
+    waves.write(tmp_path / "tt" / "sampling_dc.txt", dc_columns(waves, lambda source: source))
+    output = tmp_path / "held_error.png"
+
+    assert_refused(plot(HELD_ERROR, output, tmp_path / "tt", tmp_path / "ss_hot"), output)
