@@ -7,6 +7,8 @@ SIM = signoff sim $(CONFIG)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 STIMULI = benches/powerdown_stimulus.spice benches/pulses_stimulus.spice
+EXTRACTED = build/extracted/clockphase.spice
+WIRED = build/netlist/clockphase_wired.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -54,9 +56,17 @@ typical: netlist layout
 	$(SIM) phases --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
 
-# the whole-circuit rows on the schematic at every corner, without mismatch, beside the extracted ones
-schematic: netlist $(STIMULI)
-	$(SIM) phases function ron --schematic --samples 0 --out build/schematic
+# the drawn top's extraction, whose wiring capacitance the schematic run carries on every net
+$(EXTRACTED): build/layout/clockphase.mag signoff/clockphase_drawn.toml
+	signoff extract signoff/clockphase_drawn.toml clockphase
+	@test -s $@ || { echo "signoff extract wrote no $@" >&2; exit 1; }
+
+$(WIRED): $(EXTRACTED) spice/clockphase.spice $(NETLISTS) benches/wired_schematic.py measure/wiring.py
+	python3 benches/wired_schematic.py $(EXTRACTED) $@
+
+# the whole-circuit rows on the schematic with estimated wire loads at every corner, without mismatch
+schematic: $(WIRED) $(STIMULI)
+	$(SIM) phases function ron --schematic -D schematic=$(WIRED) --samples 0 --out build/schematic -j 3
 
 blocks: netlist
 	@for block in $(BLOCKS); do $(SIM) $$block --corner tt --samples 0 || exit 1; done

@@ -30,25 +30,14 @@ def environment(name):
     return value
 
 
-def instances(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if words and words[0].startswith("x") and not words[-1].startswith("sky130_fd_pr__"):
-            found[words[0]] = words[-1]
-    if not found:
-        raise MeasureError(f"{path}: no leaf instance")
-    return found
-
-
 def write_wiring(directory, netlist):
     capacitance = wiring.net_capacitance(netlist)
     missing = [net for net in TOP_NETS if net not in capacitance]
     if missing:
         raise MeasureError(f"{netlist}: no net {', '.join(missing)}")
     lines = [f".param wire_{net}={capacitance[net]:.6g}" for net in TOP_NETS]
-    for instance, cell in instances(ROOT / "spice" / "clockphase.spice").items():
-        lines.append(wiring.annotated(ROOT / "build" / "netlist" / f"{cell}.spice", cell, instance, capacitance))
+    lines.extend(wiring.leaf_copies(ROOT / "spice" / "clockphase.spice", "clockphase", ROOT / "build" / "netlist",
+                                    capacitance))
     path = directory / "wiring.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

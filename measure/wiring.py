@@ -73,6 +73,7 @@ def net_capacitance(path):
 def subcircuit(path, name):
     """Ports, device lines and internal nets of one subcircuit of a schematic netlist."""
     ports = None
+    ended = False
     devices = []
     for line in _lines(path):
         words = line.split()
@@ -85,11 +86,17 @@ def subcircuit(path, name):
         if ports is None:
             continue
         if keyword == ".ends":
+            ended = True
             break
-        if keyword.startswith(("x", "m", "r", "c")):
-            devices.append(line)
+        if keyword.startswith("*"):
+            continue
+        if not keyword.startswith(("x", "m", "r", "c")):
+            raise MeasureError(f"{path}: {name} holds a line that is not read: {line.strip()}")
+        devices.append(line)
     if ports is None:
         raise MeasureError(f"{path}: no subcircuit {name}")
+    if not ended:
+        raise MeasureError(f"{path}: subcircuit {name} has no .ends")
     if not devices:
         raise MeasureError(f"{path}: subcircuit {name} has no device")
 
@@ -117,3 +124,55 @@ def annotated(path, cell, instance, capacitance):
         lines.append(f"cwire_{net} {net} {ground} {capacitance[f'{instance}_{net}']:.6g}")
     lines.append(f".ends {cell}__{instance}")
     return "\n".join(lines) + "\n"
+
+
+def _nodes(words):
+    # the last word without "=" names the model or subcircuit
+    names = [index for index, word in enumerate(words) if "=" not in word]
+    return words[1:names[-1]]
+
+
+def leaf_instances(path, name):
+    """Each instance of a project cell in a top subcircuit, with the cell it names."""
+    _, devices, _ = subcircuit(path, name)
+    found = {}
+    for line in devices:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x") and len(words) > 2 and not words[-1].startswith(DEVICE_PREFIX):
+            found[words[0]] = words[-1]
+    if not found:
+        raise MeasureError(f"{path}: {name} has no leaf instance")
+    return found
+
+
+def leaf_copies(path, name, folder, capacitance):
+    """Annotated copies of the leaf cells of a top subcircuit, each read from folder/CELL.spice."""
+    return [annotated(Path(folder) / f"{cell}.spice", cell, instance, capacitance)
+            for instance, cell in leaf_instances(path, name).items()]
+
+
+def wired(path, name, folder, capacitance):
+    """A top subcircuit with its own nets' wiring, its leaf instances naming their annotated copies."""
+    ports, devices, _ = subcircuit(path, name)
+    leaves = leaf_instances(path, name)
+    ground = "vss" if "vss" in ports else "0"
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    nets = []
+    for line in devices:
+        words = line.split()
+        nodes = _nodes(words)
+        if words[0] in leaves:
+            cell = len(nodes) + 1
+            words[cell] = f"{words[cell]}__{words[0]}"
+        lines.append(" ".join(words))
+        for node in nodes:
+            if node not in SUPPLIES and node not in nets:
+                nets.append(node)
+
+    missing = [net for net in nets if net not in capacitance]
+    if missing:
+        raise MeasureError(f"no extracted wiring on {', '.join(missing)}")
+    for net in nets:
+        lines.append(f"cwire_{net} {net} {ground} {capacitance[net]:.6g}")
+    lines.append(f".ends {name}")
+    return "\n".join(["\n".join(lines) + "\n", *leaf_copies(path, name, folder, capacitance)])

@@ -45,7 +45,7 @@ All figures are computed before any is printed. A file that is missing, empty, c
 | `flip` | shifter delays for each step and the flip supply |
 | `powerdown` | gate distance from the off rail with pd high, and non-overlap without a clock |
 | `pulses` | the clock edges that each pd release waits for, and which phase starts first |
-| `wiring` | wiring capacitance of each net of the extracted top, and leaf subcircuits annotated with it |
+| `wiring` | wiring capacitance of each net of the extracted top, leaf subcircuits annotated with it, and the schematic top whose nets carry it |
 | `loop` | the model's delays from the block deck's waveforms, each handover's non-overlap, and the largest difference between model and circuit |
 | `model` | the real-number model run in Icarus, its parameters, its summary line, and the loop budget of each half period |
 | `command` | the command line |
