@@ -135,6 +135,9 @@ commit a007235, before the loop was shortened, took 30 min 14 s and 220 CPU minu
 loop's faster edges cut the time of every whole-circuit bench by half or more, while the flip
 bench's 31 supply steps in place of 9 added about 11 minutes.
 
+``make schematic`` on commit 91b4a39, with its extraction and 27 runs at ``-j 3``, took 3 min 36 s of
+wall time and 9.4 CPU minutes.
+
 The time of each bench is the sum over its runs, taken from the file times of the run folders of
 the same CI run:
 

@@ -64,28 +64,30 @@ Every row of the specification is judged on the extracted netlist of the drawn t
 parasitic capacitance, at the five corners: tt (27 C, 1.8 V, 3.3 V), ss_hot (85 C), ss_cold
 (-40 C), ff_cold and fs_cold (-40 C), each slow corner at the lowest supplies and each fast one at
 the highest. The extracted column comes from `signoff run signoff/clockphase.toml` in `.ci/run`,
-on a clean clone of commit 7c21c0b. The schematic column comes from `make schematic` on commit
-b8612e1, which holds the same circuit, on the schematic without wire loads or mismatch; it runs the
-phases, function and ron rows only. The flip rows instance the level shifter alone, so they run on
-its schematic in both runs.
+on a clean clone of commit 7c21c0b. The schematic columns come from `make schematic` on commit
+91b4a39, which holds the same circuit, on the schematic with estimated wire loads and without
+mismatch. Each net of the schematic, in the top and inside each leaf instance, carries to vss the
+wiring capacitance that the extracted netlist of the drawn top gives that net, and a coupling
+capacitor is counted on both of its nets. This run covers the phases, function and ron rows only.
+The flip rows instance the level shifter alone, so they run on its schematic in both runs.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|---|---|
-| nonoverlap_min | at least 1 ns | 1.03 ns | 0.79 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
-| nonoverlap_max | at most 5 ns | 1.09 ns | 1.53 ns, ss_hot | 1.72 ns | 2.57 ns, ss_cold | met |
-| gate_skew | at most 300 ps | 47 ps | 71 ps, ss_hot | 92 ps | 140 ps, ss_hot | met |
+| nonoverlap_min | at least 1 ns | 1.71 ns | 1.29 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
+| nonoverlap_max | at most 5 ns | 1.73 ns | 2.55 ns, ss_cold | 1.72 ns | 2.57 ns, ss_cold | met |
+| gate_skew | at most 300 ps | 85 ps | 129 ps, ss_hot | 92 ps | 140 ps, ss_hot | met |
 | nonoverlap_mismatch_mean | at least 0.6 ns at ff_cold | not run | not run | | 1.26 ns | met |
 | nonoverlap_mismatch_sigma | mean less 4 sigma at least 0.6 ns (stretch) | not run | not run | | 7.0 ps; mean less 4 sigma 1.24 ns | met |
-| ron | at most 300 ohm at ss_hot | | 159 ohm | | 157 ohm | met |
+| ron | at most 300 ohm at ss_hot | | 156 ohm | | 157 ohm | met |
 | flip_p1n/p1p/p2n/p2p_mean | at most 1.5 V at ss_cold, 3.6 V | | | | 1.137 to 1.139 V (leaf schematic) | met |
 | flip_..._sigma | mean plus 4 sigma at most 1.5 V (stretch, 1.35 V) | | | | 4.1 to 4.9 mV; mean plus 4 sigma 1.159 V | met |
-| power | at most 1 mW at tt | 0.502 mW | | 0.670 mW | | met |
-| function_tt | at most 10 mV at tt | 1.28 mV | | 1.85 mV | | met |
-| function | at most 10 mV | 1.28 mV | 5.96 mV, ss_cold | 1.85 mV | 4.41 mV, ss_cold | met |
-| function_nonoverlap | at least 1 ns | 1.03 ns | 0.79 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
+| power | at most 1 mW at tt | 0.648 mW | | 0.670 mW | | met |
+| function_tt | at most 10 mV at tt | 1.71 mV | | 1.85 mV | | met |
+| function | at most 10 mV | 1.71 mV | 4.41 mV, ss_cold | 1.85 mV | 4.41 mV, ss_cold | met |
+| function_nonoverlap | at least 1 ns | 1.71 ns | 1.28 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
 | powerdown_off | at most 5 % | not run | not run | 0.013 % | 0.015 %, ss_hot | met |
 | powerdown_nonoverlap | at least 1 ns | not run | not run | 1.71 ns | 1.27 ns, ff_cold | met |
-| nonoverlap_80mhz | at least 1 ns at 80 MHz (stretch) | 1.03 ns | 0.79 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
+| nonoverlap_80mhz | at least 1 ns at 80 MHz (stretch) | 1.71 ns | 1.29 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
 | model_agreement | at most 150 ps | | | 2.4 ps | 24.3 ps, ss_hot | met |
 
 The extracted netlist of the drawn top holds 805 fF of wiring capacitance, which slows the loop:
@@ -199,7 +201,7 @@ function benches) and prints its figures. The second runs the measurement tests.
 | target | what it runs |
 |---|---|
 | `make blocks` | each block bench at typical |
-| `make schematic` | the phases, function and ron rows on the schematic at every corner, without mismatch or wire loads; it exits non-zero, because without the drawn wiring the non-overlap at ff_cold is 0.79 ns |
+| `make schematic` | the phases, function and ron rows at every corner, without mismatch, on the schematic with estimated wire loads (build/netlist/clockphase_wired.spice, each net carrying its wiring capacitance from the extracted drawn top) |
 | `make crossings` | each block bench at the range crossings, into doc/crossings.rst |
 | `make powerup-mismatch` | power-up from 0 V in both supply orders, 30 mismatch samples at tt and at ff, 85 C, 3.6 V, on the extracted netlist |
 | `make picture` | doc/layout.png |
