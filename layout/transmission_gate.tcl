@@ -44,32 +44,41 @@ set half_width [expr {12 * 0.395 + 0.815}]
 rect viali [expr {$pmos_x - $half_width + 0.3}] [expr {$ring_edge + 0.06}] \
     [expr {$pmos_x + $half_width - 0.3}] [expr {$ring_edge + 0.23}]
 
-# a and b straps with interleaved metal2 teeth
-set gap 0.4
+# a and b straps
 rect metal2 0 0 $strap $top
 rect metal2 [expr {$width - $strap}] 0 $width $top
-set teeth {a 1.2 3.4 b 3.8 6.0 a 6.4 8.6 b 9.0 11.2}
-foreach {net y1 y2} $teeth {
-    if {$net eq "a"} {
-        rect metal2 0 $y1 [expr {$width - $strap - $gap}] $y2
-    } else {
-        rect metal2 [expr {$strap + $gap}] $y1 $width $y2
-    }
-}
+
+# a is collected by a metal2 bus below the devices and b by a metal3 bus across them, so that only
+# the narrow metal3 bus passes over strips of the other net. Metal2 teeth across the strips coupled
+# vin to vsamp by 34 fF. The b bus keeps clear of the via stack that the top drops onto the b strap
+# at 5.4 to 7.6 um, because via2 areas of two cells that overlap give cuts that fail DRC.
+# the a vias sit between the vdda rail and the lowest b strip end (1.2 um)
+set a_via_low 0.92
+set a_via_high 1.18
+set b_bus_y 4.5
+set b_bus_low [expr {$b_bus_y - 0.5}]
+set b_bus_high [expr {$b_bus_y + 0.5}]
+rect metal2 0 0.2 [expr {$pmos_x + 5 * $pitch + 0.3}] $a_via_high
+rect metal3 [expr {$nmos_x - 2 * $pitch - 0.3}] $b_bus_low $width $b_bus_high
+rect via2 [expr {$width - $strap + 0.3}] [expr {$b_bus_y - 0.35}] [expr {$width - 0.3}] [expr {$b_bus_y + 0.35}]
 
 # source and drain strips, nmos starting on a and pmos ending on b
+# the devices' own metal1 carries each strip, and only the vias get pads
 foreach {x nf bottom first} [list $nmos_x 6 $nmos_bottom a $pmos_x 12 $pmos_bottom b] {
     set other [expr {$first eq "a" ? "b" : "a"}]
-    set diff_top [expr {$bottom + $w}]
     for {set j 0} {$j <= $nf} {incr j} {
         set sx [expr {$x + ($j - $nf / 2.0) * $pitch}]
         set net [expr {$j % 2 == 0 ? $first : $other}]
-        rect metal1 [expr {$sx - 0.2}] $bottom [expr {$sx + 0.2}] $diff_top
-        foreach {tooth y1 y2} $teeth {
-            if {$tooth ne $net} continue
-            set v1 [expr {max($y1 + 0.03, $bottom + 0.05)}]
-            set v2 [expr {min($y2 - 0.03, $diff_top - 0.05)}]
-            rect via1 [expr {$sx - 0.13}] $v1 [expr {$sx + 0.13}] $v2
+        if {$net eq "a"} {
+            rect metal1 [expr {$sx - 0.13}] [expr {$a_via_low - 0.03}] [expr {$sx + 0.13}] [expr {$bottom + 0.1}]
+            rect via1 [expr {$sx - 0.13}] $a_via_low [expr {$sx + 0.13}] $a_via_high
+        } else {
+            set y1 [expr {$b_bus_y - 0.45}]
+            set y2 [expr {$b_bus_y + 0.45}]
+            rect metal1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+            rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.03}] [expr {$sx + 0.13}] [expr {$y2 - 0.03}]
+            rect metal2 [expr {$sx - 0.17}] $y1 [expr {$sx + 0.17}] $y2
+            rect via2 [expr {$sx - 0.14}] [expr {$b_bus_y - 0.35}] [expr {$sx + 0.14}] [expr {$b_bus_y + 0.35}]
         }
     }
 }
