@@ -310,3 +310,63 @@ still left 73 to 86 of the 100 fs_cold samples of each shifter on a step (whole 
 commit 464a7b2), which made the sigma too small. The bench now steps by 10 mV from 1.05 V to
 1.35 V, and 6 of 400 shifter figures at ss_cold and 19 of 400 at fs_cold fall on a step (``make
 plots`` on commit b8612e1). The 31 steps cost about 2.6 times the CPU time of the 12.
+
+Hold feedthrough through the switch wiring
+------------------------------------------
+
+With both switches open, a 1 V step on vin moved vsamp by 2.64 % of the step at tt (transient by
+hand on the extracted top with pd high, commit ed102b5). The extracted top held 34.2 fF from vin to
+vsamp, and as much from vout to vsamp (``signoff extract signoff/clockphase_drawn.toml clockphase``
+on commit ed102b5). The transmission gate collected its source and drain strips through four metal2
+teeth, which alternated between a and b over the whole cell and faced each other across 0.4 um
+gaps, so that every strip ran under two teeth of the other net. Magic's extraction of the
+transmission gate alone, redrawn with parts left out, split the coupling as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Commit ed102b5 (fF)
+     - Commit b6a5433 (fF)
+   * - the devices' own source and drain strips (local interconnect and metal1)
+     - 16.9
+     - 16.9
+   * - metal1 strips widened to 0.4 um over the devices' own
+     - 3.0
+     -
+   * - metal2 teeth and straps facing each other
+     - 4.0
+     -
+   * - metal2 teeth over strips of the other net, with their vias
+     - 10.3
+     -
+   * - via pads and stacks on the strips
+     -
+     - 0.5
+   * - metal2 a bus below the devices
+     -
+     - 0.3
+   * - metal3 b bus across the devices
+     -
+     - 0.4
+   * - transmission gate alone
+     - 34.2
+     - 18.0
+   * - vin to vsamp in the extracted top
+     - 34.2
+     - 18.1
+
+The a strips now drop through vias below the devices onto a metal2 bus, and the b strips climb
+through via stacks onto a 1 um metal3 bus across the devices, so that this bus is the only wire of
+one net over strips of the other. Each strip is the device's own 0.23 um metal1, with a pad at its
+vias. The same step on vin now moves vsamp by 1.44 %. What remains is almost all in the devices.
+It grows with the total gate width, at 0.093 fF per um, and moved by less than 0.2 % when the same
+devices were drawn with 4 or 12 NMOS fingers and 8 or 20 PMOS fingers, so no finger count lowers
+it. The a bus adds 1.6 fF from vin to vdda.
+
+``signoff run signoff/clockphase_drawn.toml`` passed on commit b6a5433. Without mismatch, the least
+non-overlap at ff_cold went from 1.268 ns to 1.267 ns, the largest gate skew at ff_cold and tt from
+92.0 ps to 92.3 ps, and the on-resistance at ss_hot from 156.8 ohm to 156.4 ohm (phases and ron
+benches under ``signoff sim`` on commits ed102b5 and b6a5433). The wiring's resistance is not
+extracted. A strip now carries its finger's current up to 10 um to a bus instead of at most 3 um to
+a tooth, which adds a few ohms to a finger whose channel has about 3 kohm.
