@@ -68,9 +68,11 @@ $(WIRED): $(EXTRACTED) spice/clockphase.spice $(NETLISTS) benches/wired_schemati
 schematic: $(WIRED) $(STIMULI)
 	$(SIM) phases function ron --schematic -D schematic=$(WIRED) --samples 0 --out build/schematic -j 3
 
-# outside sign-off: both sampling decks at every corner, extracted, for the datasheet
+# outside sign-off: both sampling decks at every corner, extracted, then the held error at tt and at
+# ff_cold, where it is largest, into doc/held_error.png
 sampling: netlist layout
 	$(SIM) sampling sampling_dc --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --samples 0 --out build/sampling -j 3
+	python3 doc/plots/held_error.py doc/held_error.png build/sampling/spec/sampling_dc/tt build/sampling/spec/sampling_dc/ff_cold
 
 blocks: netlist
 	@for block in $(BLOCKS); do $(SIM) $$block --corner tt --samples 0 || exit 1; done

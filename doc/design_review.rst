@@ -324,3 +324,52 @@ corners (1.268 ns at ff_cold is the least), power-up at six corners in both supp
 run a whole sign-off, the function, powerdown and pulses benches, or the short-pulse sweep at the
 slow corners.
 
+
+Review of the drawn circuit and of the held sample
+--------------------------------------------------
+
+Cases run on the extracted layout of commit ed102b5, together with a plan for the cells beyond the
+specification. The cases that concern the held sample are answered here. The clock-pulse race (the
+project's case S3) and the bottom-plate cell have their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - The held sample was not judged. The track-error row reads vsamp as phase 1 begins to open,
+       before the switch's charge injection. Read after it has opened, the sample differs from vin
+       by -78 mV at 0 V and +118 mV at vdda at tt, with 9 to 18 mV of residual after a line, an
+       SFDR of 40.0 dB at ss_hot and 42.1 dB at tt for a sine at 31/64 of the clock, and 2.5 % of a
+       step on vin reaching vsamp with both switches open.
+     - serious
+     - The sampling bench (a coherent sine at 7/64 and 31/64 of a 40 MHz clock, read on vsamp in
+       the gap after phase 1 opens and on the converter's node after phase 2 opens) and its DC
+       deck (17 levels, and a 1 V step with pd high) run on the extracted top. Project rows hold
+       the present figures with a margin, and stretch rows carry the 12-bit goal. The switch's
+       source and drain wiring was redrawn, which cut the coupling from vin to vsamp from 34.2 fF
+       to 18.1 fF. The charge injection itself stays. Bottom-plate sampling and a bootstrapped
+       switch are the options that remove it.
+     - sampling and sampling_dc rows at tt and the worst corners in ``.ci/run``; ``make sampling``
+       at every corner on commit 580cab9: -84.7 mV at 0 V and +115.2 mV at vdda at tt, residual
+       8.9 to 19.2 mV, SFDR at 31/64 from 40.0 dB (ss_hot) to 42.5 dB, feedthrough 1.30 to
+       1.58 %. Met against the project rows; the 12-bit stretch rows stay unmet.
+   * - G3
+     - The converter's stand-in, 1 pF never reset behind vout, keeps about 0.41 of the last sample,
+       so vout is a first-order filter of the samples. That lifts the second harmonic of a 31/64
+       sine against its fundamental and leaks the start-up transient into every bin.
+     - serious, in the plan
+     - The stand-in's capacitor is reset to vdda/2 by a kit transmission gate from a quarter to
+       0.45 of every period, after phase 2 has opened and before it closes again, and its value is
+       read as the reset begins. The measurement checks both instants against the gates and fails
+       otherwise. The sine settles for ten periods after the release of pd.
+     - By hand at tt, 31/64, on commit 580cab9 (``signoff sim`` of the sampling deck, then the
+       measurement with two and ten settling periods): with the reset, 41.81 dB from vout and
+       41.89 dB from vsamp after both two and ten periods. With the never-reset load of the
+       earlier benches on a copy of the deck, 35.5 dB and 35.1 dB from vout, with the second
+       harmonic the largest spur, and 41.89 dB from vsamp.

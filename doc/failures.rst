@@ -314,8 +314,9 @@ plots`` on commit b8612e1). The 31 steps cost about 2.6 times the CPU time of th
 Hold feedthrough through the switch wiring
 ------------------------------------------
 
-With both switches open, a 1 V step on vin moved vsamp by 2.64 % of the step at tt (transient by
-hand on the extracted top with pd high, commit ed102b5). The extracted top held 34.2 fF from vin to
+With both switches open, a 1 V step on vin moved vsamp by 2.64 % of the step at tt and by 2.91 % at
+ff_cold (sampling_dc bench with pd high, on the extracted top of commit 8be2373, whose layout is that
+of commit ed102b5). The extracted top held 34.2 fF from vin to
 vsamp, and as much from vout to vsamp (``signoff extract signoff/clockphase_drawn.toml clockphase``
 on commit ed102b5). The transmission gate collected its source and drain strips through four metal2
 teeth, which alternated between a and b over the whole cell and faced each other across 0.4 um
@@ -359,7 +360,8 @@ transmission gate alone, redrawn with parts left out, split the coupling as foll
 The a strips now drop through vias below the devices onto a metal2 bus, and the b strips climb
 through via stacks onto a 1 um metal3 bus across the devices, so that this bus is the only wire of
 one net over strips of the other. Each strip is the device's own 0.23 um metal1, with a pad at its
-vias. The same step on vin now moves vsamp by 1.44 %. What remains is almost all in the devices.
+vias. The same step on vin now moves vsamp by 1.43 % at tt and 1.58 % at ff_cold (``make
+sampling`` on commit 580cab9). What remains is almost all in the devices.
 It grows with the total gate width, at 0.093 fF per um, and moved by less than 0.2 % when the same
 devices were drawn with 4 or 12 NMOS fingers and 8 or 20 PMOS fingers, so no finger count lowers
 it. The a bus adds 1.6 fF from vin to vdda.

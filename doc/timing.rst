@@ -124,6 +124,71 @@ with the 10 ps step within 0.1 mV at ss_cold and fs_cold.
 KLU, which ngspice takes with ``.option klu``, ran an extracted phases run in 68 s of CPU time
 against 83 s for the default solver, and its figures agreed within 0.01 ps.
 
+Sampling decks
+--------------
+
+The sampling and sampling_dc decks run at a relative tolerance of 1e-4 with a 20 ps step, because
+the default tolerance moves a held value by a few tenths of a millivolt and 1 ps of edge error moves a
+sample of the 31/64 sine by about 0.2 mV. Each setting was made one step finer alone at tt, with
+``signoff sim signoff/clockphase.toml BENCH --corner tt --samples 0 -j 1`` on the extracted netlist
+of commit 580cab9 (``--at reltol=1e-5`` or ``--at tmax=10p``, and ``--at bins=31`` for the sine).
+The CPU time is the user time of the whole call, with the three calls of each deck running side by
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - reltol 1e-4, 20 ps (chosen)
+     - reltol 1e-5, 20 ps
+     - reltol 1e-4, 10 ps
+   * - sampling, 31/64
+     - SFDR of the converter's samples
+     - 41.815 dB
+     - 41.789 dB
+     - 41.791 dB
+   * -
+     - effective bits
+     - 6.035
+     - 6.033
+     - 6.033
+   * -
+     - SFDR of the held samples
+     - 41.893 dB
+     - 41.868 dB
+     - 41.869 dB
+   * -
+     - CPU time
+     - 2.7 min
+     - 3.5 min
+     - 4.4 min
+   * - sampling_dc
+     - held value less vin at 0 V
+     - -84.72 mV
+     - -84.92 mV
+     - -84.90 mV
+   * -
+     - residual from a line
+     - 14.508 mV
+     - 14.516 mV
+     - 14.495 mV
+   * -
+     - feedthrough
+     - 1.4323 %
+     - 1.4323 %
+     - 1.4323 %
+   * -
+     - CPU time
+     - 1.4 min
+     - 1.9 min
+     - 2.4 min
+
+Both finer settings agree with each other, and the chosen one moves the SFDR by 0.03 dB, the
+residual by 0.02 mV and a single held value by 0.2 mV, a quarter of a 12-bit step at 3.3 V. That is
+enough for the figures that the circuit reaches now. A residual near the 12-bit goal of 0.8 mV would
+need the finer tolerance, at a third more CPU time.
+
 Whole run
 ---------
 
