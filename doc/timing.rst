@@ -145,19 +145,19 @@ side.
      - reltol 1e-4, 10 ps
    * - sampling, 31/64
      - SFDR of the converter's samples
-     - 41.815 dB
-     - 41.789 dB
-     - 41.791 dB
+     - 41.936 dB
+     - 41.910 dB
+     - 41.913 dB
    * -
      - effective bits
-     - 6.035
-     - 6.033
-     - 6.033
+     - 6.053
+     - 6.051
+     - 6.051
    * -
      - SFDR of the held samples
-     - 41.893 dB
-     - 41.868 dB
-     - 41.869 dB
+     - 41.900 dB
+     - 41.876 dB
+     - 41.877 dB
    * -
      - CPU time
      - 2.7 min
@@ -165,14 +165,14 @@ side.
      - 4.4 min
    * - sampling_dc
      - held value less vin at 0 V
-     - -84.72 mV
-     - -84.92 mV
-     - -84.90 mV
+     - -80.07 mV
+     - -80.25 mV
+     - -80.23 mV
    * -
      - residual from a line
-     - 14.508 mV
-     - 14.516 mV
-     - 14.495 mV
+     - 14.523 mV
+     - 14.527 mV
+     - 14.504 mV
    * -
      - feedthrough
      - 1.4323 %

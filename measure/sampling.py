@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import anchored, spectrum
-from .crossings import FALLING, RISING, crossings, value_at
+from .crossings import crossings, value_at
 from .errors import MeasureError
 from .waveform import Waveform
 
@@ -13,7 +13,8 @@ DC_COLUMNS = ("pd", "generator", "vin", "vsamp")
 POINTS = 64
 LEVELS = 17
 PERIODS_PER_LEVEL = 2
-EDGE = 0.05
+OPEN_MARGIN = 0.05
+UNTOUCHED_MARGIN = 0.01
 FEEDTHROUGH_SETTLE = 50e-9
 STEP_MINIMUM = 0.5
 
@@ -32,69 +33,55 @@ class Line:
     settling_max: float
 
 
-def _leaving(time, values, threshold, direction, start, end):
-    found = crossings(time, values, threshold)
-    found = found.between(start, end)
-    instants = found.times[found.directions == direction]
-    return float(instants[0]) if instants.size else None
-
-
-def _check_levels(waveform, instant, phase, description):
+def _check_off(waveform, instant, phase, margin, description):
     vdda = float(value_at(waveform.time, waveform["vdda"], instant))
     nmos = float(value_at(waveform.time, waveform[f"g{phase}n"], instant))
     pmos = float(value_at(waveform.time, waveform[f"g{phase}p"], instant))
-    if nmos > EDGE * vdda or pmos < (1 - EDGE) * vdda:
+    if nmos > margin * vdda or pmos < (1 - margin) * vdda:
         raise MeasureError(
-            f"{waveform.path}: at {instant:.6g} s ({description}) phase {phase} is not open: "
-            f"g{phase}n {nmos:.4g} V, g{phase}p {pmos:.4g} V"
+            f"{waveform.path}: at {instant:.6g} s ({description}) the gates of phase {phase} are not within "
+            f"{margin:.0%} of vdda of their off rails: g{phase}n {nmos:.4g} V, g{phase}p {pmos:.4g} V"
         )
 
 
-def held_instants(waveform, analysis):
-    """Where phase 2 begins to close in each period: the gap after phase 1 has opened."""
-    time = waveform.time
-    vdda = waveform["vdda"]
+def gap_instants(waveform, analysis, half):
+    """The middle of each gap between one phase's last crossing and the other's first.
+
+    The opening phase must be within 5 % of vdda of its off rails there, and the closing phase within
+    1 %, because a closing gate that has begun to move already couples into the held node.
+    """
+    opening, closing = (1, 2) if half == "low" else (2, 1)
     instants = []
     for period in analysis.periods:
-        candidates = [
-            _leaving(time, waveform["g2n"], EDGE * vdda, RISING, period.fall, period.low["g2n"]),
-            _leaving(time, waveform["g2p"], (1 - EDGE) * vdda, FALLING, period.fall, period.low["g2p"]),
-        ]
-        candidates = [instant for instant in candidates if instant is not None]
-        if not candidates:
-            raise MeasureError(
-                f"{waveform.path}: the period at {period.rise:.6g} s has no phase-2 gate "
-                "leaving its off rail before it crosses half of vdda"
-            )
-        instant = min(candidates)
-        _check_levels(waveform, instant, 1, "phase 2 begins to close")
+        times = getattr(period, half)
+        off = max(times[f"g{opening}n"], times[f"g{opening}p"])
+        on = min(times[f"g{closing}n"], times[f"g{closing}p"])
+        if not on > off:
+            raise MeasureError(f"{waveform.path}: the phases overlap in the period at {period.rise:.6g} s")
+        instant = 0.5 * (off + on)
+        _check_off(waveform, instant, opening, OPEN_MARGIN, f"after phase {opening} opens")
+        _check_off(waveform, instant, closing, UNTOUCHED_MARGIN, f"before phase {closing} closes")
         instants.append(instant)
     return np.array(instants)
 
 
-def converter_instants(waveform, analysis, held):
-    """Where the converter's reset begins in each period's high time, after phase 2 has opened."""
+def check_reset(waveform, converted, held):
+    """The converter's reset rises once between its reading and the next closing of phase 2, and is
+    off at both."""
     time = waveform.time
     vdda = waveform["vdda"]
     reset = waveform["reset"]
-    edges = crossings(time, reset, EDGE * vdda)
-    instants = []
-    for period, closing in zip(analysis.periods, held):
-        found = edges.between(period.rise, period.fall)
-        rising = found.times[found.directions == RISING]
+    edges = crossings(time, reset, OPEN_MARGIN * vdda)
+    for reading, closing in zip(converted, held):
+        for instant, words in ((reading, "as the converter's node is read"), (closing, "as phase 2 closes")):
+            if value_at(time, reset, instant) > UNTOUCHED_MARGIN * float(value_at(time, vdda, instant)):
+                raise MeasureError(f"{waveform.path}: the converter's reset is on at {instant:.6g} s, {words}")
+        rising = edges.between(reading, closing).rising()
         if rising.size != 1:
             raise MeasureError(
-                f"{waveform.path}: the converter's reset rises {rising.size} times in the clock high "
-                f"time at {period.rise:.6g} s, once needed"
+                f"{waveform.path}: the converter's reset rises {rising.size} times between {reading:.6g} s "
+                f"and {closing:.6g} s, once needed"
             )
-        _check_levels(waveform, float(rising[0]), 2, "the converter's reset begins")
-        if value_at(time, reset, closing) > EDGE * float(value_at(time, vdda, closing)):
-            raise MeasureError(
-                f"{waveform.path}: the converter's reset is still on at {closing:.6g} s, "
-                "where phase 2 begins to close"
-            )
-        instants.append(float(rising[0]))
-    return np.array(instants)
 
 
 def input_cycles(waveform, start, end):
@@ -120,8 +107,9 @@ def sine(waveform, skip):
             f"{POINTS + 1} needed"
         )
 
-    held = held_instants(waveform, analysis)
-    converted = converter_instants(waveform, analysis, held)
+    held = gap_instants(waveform, analysis, "low")
+    converted = gap_instants(waveform, analysis, "high")
+    check_reset(waveform, converted, held)
     start, end = analysis.periods[0].rise, analysis.periods[POINTS].rise
     bins = spectrum.coherent_bins(input_cycles(waveform, start, end), POINTS)
 
@@ -156,7 +144,7 @@ def levels(waveform, skip):
             f"{needed} needed for {LEVELS} levels"
         )
 
-    instants = held_instants(clocked, analysis)[:needed].reshape(LEVELS, PERIODS_PER_LEVEL)
+    instants = gap_instants(clocked, analysis, "low")[:needed].reshape(LEVELS, PERIODS_PER_LEVEL)
     time = clocked.time
     source = value_at(time, clocked["generator"], instants[:, -1])
     held = value_at(time, clocked["vsamp"], instants)

@@ -102,7 +102,8 @@ def window(time, starts, ends, values, elsewhere):
     return np.interp(time, points, levels)
 
 
-def sampling_columns(waves, held, converted, bins=31.0, periods=POINTS + SKIP + 2, reset_end=0.45):
+def sampling_columns(waves, held, converted, bins=31.0, periods=POINTS + SKIP + 2, reset_start=0.25,
+                     reset_end=0.45):
     clock = waves.ClockPhases(periods=periods, step=50e-12)
     columns = clock.columns()
     time = columns["time"]
@@ -114,17 +115,17 @@ def sampling_columns(waves, held, converted, bins=31.0, periods=POINTS + SKIP + 
     # held values in the gap after phase 1 opens, converter values before each reset
     first = SKIP
     count = len(held)
-    # phase 2 leaves its off rail 1.41 ns after the fall, and the reset 6.16 ns after the rise
+    # the gaps run from 0.3 ns to 1.5 ns after each clock edge, so both nodes are read 0.9 ns after it
     columns["vsamp"] = window(
-        time, falls[first:first + count] + 1.0 * NS, falls[first:first + count] + 1.45 * NS, held, 9.0
+        time, falls[first:first + count] + 0.8 * NS, falls[first:first + count] + 1.0 * NS, held, 9.0
     )
     columns["vout"] = window(
-        time, rises[first + 1:first + 1 + count] + 3 * NS, rises[first + 1:first + 1 + count] + 6.25 * NS,
+        time, rises[first + 1:first + 1 + count] + 0.8 * NS, rises[first + 1:first + 1 + count] + 1.0 * NS,
         converted, -9.0,
     )
     reset_points, reset_levels = [0.0], [0.0]
     for rise in rises[:-1]:
-        reset_points += [rise + 0.25 * period - 0.1 * NS, rise + 0.25 * period + 0.1 * NS,
+        reset_points += [rise + reset_start * period - 0.1 * NS, rise + reset_start * period + 0.1 * NS,
                          rise + reset_end * period - 0.1 * NS, rise + reset_end * period + 0.1 * NS]
         reset_levels += [0.0, vdda, vdda, 0.0]
     reset_points.append(time[-1] + 1.0)
@@ -201,7 +202,33 @@ def test_reset_into_phase_two_fails(waves, tmp_path, measure):
 
     assert result.code == 1
     assert result.stdout == ""
-    assert "still on" in result.stderr
+    assert "reset is on" in result.stderr
+    assert "as phase 2 closes" in result.stderr
+
+
+def test_reset_before_the_reading_fails(waves, tmp_path, measure):
+    held = 1.65 + tone(31, 1.5)
+    write_sampling(waves, tmp_path, sampling_columns(waves, held, held, reset_start=0.02))
+
+    result = measure("sampling", tmp_path, "--skip", str(SKIP))
+
+    assert result.code == 1
+    assert result.stdout == ""
+    assert "as the converter's node is read" in result.stderr
+
+
+def test_closing_gate_on_the_move_fails(waves, tmp_path, measure):
+    held = 1.65 + tone(31, 1.5)
+    columns = sampling_columns(waves, held, held)
+    # g2n creeps up from its off rail from the first edge, as a gate that couples in before it crosses
+    columns["g2n"] = np.where(columns["g2n"] < 0.5 * 3.3, np.maximum(columns["g2n"], 0.05), columns["g2n"])
+    write_sampling(waves, tmp_path, columns)
+
+    result = measure("sampling", tmp_path, "--skip", str(SKIP))
+
+    assert result.code == 1
+    assert result.stdout == ""
+    assert "before phase 2 closes" in result.stderr
 
 
 def test_garbled_sampling_file_fails(waves, tmp_path, command):
@@ -265,7 +292,7 @@ def dc_columns(waves, held_of, step=(1.15, 2.15), moved=0.026, pd_rises=True):
     for level in range(LEVELS):
         for repeat in range(2):
             fall = falls[SKIP + 2 * level + repeat]
-            held_points += [fall + 1.0 * NS, fall + 1.45 * NS]
+            held_points += [fall + 0.8 * NS, fall + 1.0 * NS]
             held_values += [held_of(sources[level]) + (2e-4 if repeat == 0 else 0.0)] * 2
     vsamp = np.interp(time, held_points, held_values)
     after = time > powerdown
