@@ -396,25 +396,30 @@ The converter receives the charge that the capacitor holds when phase 1 opens, s
 input capacitance in phase 2. As phase 1 opens, the channel charge of the switch's two devices and
 the coupling of their gate edges land on vsamp. The NMOS device conducts most near 0 V and injects
 negative charge, and the PMOS device conducts most near vdda and injects positive charge, so the held
-value less vin runs from about -85 mV at 0 V to +115 mV at vdda at tt. A line takes up most of it
+value less vin runs from about -80 mV at 0 V to +120 mV at vdda at tt. A line takes up most of it
 as offset and gain error. The rest, 9 to 19 mV over the corners, distorts a sine and gives its third
 harmonic. The switch's resistance also changes with vin, so a fast input lags by a different time at
 each level. At 31/64 of the clock and at the slow corners this gives the second harmonic, which is
 then the largest spur. Phase 2's own injection adds to the converter's sample. Together they limit
-the driver to 5.6 to 6.9 effective bits, far short of a 12-bit converter. Bottom-plate
+the driver to 5.6 to 7.0 effective bits, far short of a 12-bit converter. Bottom-plate
 sampling, in which a switch on the capacitor's other plate opens first at a fixed voltage, removes
 the part of the injection that depends on vin. A bootstrapped input switch, whose gate follows vin,
 holds its resistance nearly constant. Both are options that are not built yet.
 
-The figures come from two benches on the extracted top (``make sampling`` on commit 580cab9). The
+The figures come from two benches on the extracted top (``make sampling`` on commit 6702f13). The
 sine bench drives a coherent sine of 0.1 V to vdda - 0.1 V through 50 ohm at 7/64 and 31/64 of a
 40 MHz clock and takes 64 samples after two periods for the release of pd and ten for settling. It
-reads vsamp in the gap after phase 1 has opened, where the first gate of phase 2 has moved 5 % of
-vdda from its off rail, and the converter's node after phase 2 has opened. A 1 pF MIM capacitor
-stands in for the converter and is reset to vdda/2 by a kit transmission gate from a quarter to 0.45
-of every clock period, so that it keeps no memory of the last sample, and its value is read as the
-reset begins. A transient carries no device noise, so SNDR and the effective bits count distortion
-and numerical error only. The DC bench holds vin at 17 levels from 0 V to vdda for two periods each
+reads vsamp in the middle of the gap after phase 1 opens, and the converter's node in the middle of
+the gap after phase 2 opens. There the gates of the opening phase must be within 5 % of vdda of
+their off rails and those of the closing phase within 1 %, because a closing gate couples into the
+held node as soon as it moves. Read where the first gate of phase 2 has moved 5 % of vdda, vsamp is
+already about 5 mV lower. The converter's node must be read before phase 1 closes again, since vsamp
+then follows vin and reaches vout through the open switch 2, which is drawn like switch 1. At
+ff_cold vout moved by up to 9 mV within 2.3 ns of phase 1 closing. A 1 pF MIM capacitor stands in
+for the converter and is reset to vdda/2 by a kit transmission gate from a quarter to 0.45 of every
+clock period, after its value has been read, so that it keeps no memory of the last sample. A
+transient carries no device noise, so SNDR and the effective bits count distortion and numerical
+error only. The DC bench holds vin at 17 levels from 0 V to vdda for two periods each
 and reads vsamp in the same gap. The hold feedthrough is the share of a 1 V step on vin that reaches
 vsamp while pd holds both switches open. Both benches run at a relative tolerance of 1e-4, at which
 a finer tolerance or step moved a held value by 0.2 mV and the SFDR by 0.03 dB.
@@ -430,37 +435,37 @@ a finer tolerance or step moved a held value by 0.2 mV and the SFDR by 0.03 dB.
      - Residual from the line
      - Hold feedthrough
    * - tt
-     - -84.7 mV
-     - +115.2 mV
-     - -98.5 mV
+     - -80.1 mV
+     - +120.0 mV
+     - -93.9 mV
      - +6.88 %
      - 14.5 mV
      - 1.43 %
    * - ss_hot
-     - -70.6 mV
-     - +91.6 mV
-     - -81.2 mV
+     - -66.8 mV
+     - +95.6 mV
+     - -77.5 mV
      - +6.15 %
-     - 11.7 mV
+     - 11.6 mV
      - 1.30 %
    * - ss_cold
-     - -70.5 mV
-     - +92.7 mV
-     - -78.9 mV
+     - -66.8 mV
+     - +96.4 mV
+     - -75.2 mV
      - +5.97 %
      - 8.9 mV
      - 1.30 %
    * - ff_cold
-     - -102.8 mV
-     - +144.0 mV
-     - -120.0 mV
+     - -97.0 mV
+     - +149.8 mV
+     - -114.2 mV
      - +7.75 %
      - 19.2 mV
      - 1.58 %
    * - fs_cold
-     - -85.0 mV
-     - +127.3 mV
-     - -97.3 mV
+     - -81.2 mV
+     - +131.2 mV
+     - -93.5 mV
      - +6.65 %
      - 14.8 mV
      - 1.31 %
@@ -476,38 +481,38 @@ a finer tolerance or step moved a held value by 0.2 mV and the SFDR by 0.03 dB.
      - Largest spur, 31/64
      - SFDR of vsamp, 31/64
    * - tt
-     - 43.8 dB
-     - 6.65
-     - 41.8 dB
-     - 6.04
+     - 43.6 dB
+     - 6.62
+     - 41.9 dB
+     - 6.05
      - third harmonic
      - 41.9 dB
    * - ss_hot
-     - 44.2 dB
-     - 6.70
-     - 40.0 dB
-     - 5.69
+     - 44.3 dB
+     - 6.74
+     - 39.6 dB
+     - 5.65
      - second harmonic
      - 39.9 dB
    * - ss_cold
-     - 46.9 dB
-     - 6.93
-     - 40.1 dB
+     - 47.0 dB
+     - 6.95
+     - 40.0 dB
      - 5.63
      - second harmonic
      - 40.4 dB
    * - ff_cold
-     - 42.9 dB
-     - 6.48
-     - 41.9 dB
-     - 6.18
+     - 42.7 dB
+     - 6.45
+     - 42.0 dB
+     - 6.20
      - third harmonic
      - 41.9 dB
    * - fs_cold
-     - 44.3 dB
-     - 6.82
-     - 42.5 dB
-     - 6.27
+     - 44.1 dB
+     - 6.80
+     - 42.6 dB
+     - 6.28
      - third harmonic
      - 42.6 dB
 
@@ -519,7 +524,7 @@ at 0 V. The held samples of vsamp give the same figures as the converter's withi
    :alt: held value less vin and its residual from a line, over 17 DC levels at tt and ff_cold
 
 The plot shows the held value less vin and its residual from a fitted line at tt and at ff_cold,
-where both are largest (``make sampling`` on commit 580cab9, doc/plots/held_error.py).
+where both are largest (``make sampling`` on commit 6702f13, doc/plots/held_error.py).
 
 Sampling noise
 --------------

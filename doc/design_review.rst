@@ -356,20 +356,23 @@ project's case S3) and the bottom-plate cell have their own work.
        to 18.1 fF. The charge injection itself stays. Bottom-plate sampling and a bootstrapped
        switch are the options that remove it.
      - sampling and sampling_dc rows at tt and the worst corners in ``.ci/run``; ``make sampling``
-       at every corner on commit 580cab9: -84.7 mV at 0 V and +115.2 mV at vdda at tt, residual
-       8.9 to 19.2 mV, SFDR at 31/64 from 40.0 dB (ss_hot) to 42.5 dB, feedthrough 1.30 to
-       1.58 %. Met against the project rows; the 12-bit stretch rows stay unmet.
+       at every corner on commit 6702f13: -80.1 mV at 0 V and +120.0 mV at vdda at tt, residual
+       8.9 to 19.2 mV, SFDR of the converter's samples at 31/64 from 39.6 dB (ss_hot) to 42.6 dB,
+       feedthrough 1.30 to 1.58 %. Met against the project rows; the 12-bit stretch rows stay unmet
+       and are listed in signoff/pending. On the layout of commit ed102b5 the same benches gave
+       -77.7 mV and +118.2 mV at tt, an SFDR of vsamp at 31/64 of 39.9 dB at ss_hot and 42.1 dB at
+       tt, and 2.64 % of feedthrough, close to the figures above.
    * - G3
      - The converter's stand-in, 1 pF never reset behind vout, keeps about 0.41 of the last sample,
        so vout is a first-order filter of the samples. That lifts the second harmonic of a 31/64
        sine against its fundamental and leaks the start-up transient into every bin.
      - serious, in the plan
      - The stand-in's capacitor is reset to vdda/2 by a kit transmission gate from a quarter to
-       0.45 of every period, after phase 2 has opened and before it closes again, and its value is
-       read as the reset begins. The measurement checks both instants against the gates and fails
-       otherwise. The sine settles for ten periods after the release of pd.
-     - By hand at tt, 31/64, on commit 580cab9 (``signoff sim`` of the sampling deck, then the
-       measurement with two and ten settling periods): with the reset, 41.81 dB from vout and
-       41.89 dB from vsamp after both two and ten periods. With the never-reset load of the
-       earlier benches on a copy of the deck, 35.5 dB and 35.1 dB from vout, with the second
-       harmonic the largest spur, and 41.89 dB from vsamp.
+       0.45 of every period. Its value is read in the middle of the gap after phase 2 opens, before
+       the reset, and the measurement fails unless the reset is off there and when phase 2 closes
+       again and rises once between. The sine settles for ten periods after the release of pd.
+     - By hand at tt, 31/64 (the sampling deck of commit 6702f13 under ``signoff sim``, then the
+       measurement with two and ten settling periods): with the reset, 41.94 dB from vout and
+       41.90 dB from vsamp after both two and ten periods. With the never-reset load of the
+       earlier benches on a copy of the deck, 35.6 dB and 35.2 dB from vout, with the second
+       harmonic the largest spur, and 41.90 dB from vsamp.

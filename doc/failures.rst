@@ -361,7 +361,7 @@ The a strips now drop through vias below the devices onto a metal2 bus, and the 
 through via stacks onto a 1 um metal3 bus across the devices, so that this bus is the only wire of
 one net over strips of the other. Each strip is the device's own 0.23 um metal1, with a pad at its
 vias. The same step on vin now moves vsamp by 1.43 % at tt and 1.58 % at ff_cold (``make
-sampling`` on commit 580cab9). What remains is almost all in the devices.
+sampling`` on commit 6702f13). What remains is almost all in the devices.
 It grows with the total gate width, at 0.093 fF per um, and moved by less than 0.2 % when the same
 devices were drawn with 4 or 12 NMOS fingers and 8 or 20 PMOS fingers, so no finger count lowers
 it. The a bus adds 1.6 fF from vin to vdda.
@@ -372,3 +372,16 @@ non-overlap at ff_cold went from 1.268 ns to 1.267 ns, the largest gate skew at 
 benches under ``signoff sim`` on commits ed102b5 and b6a5433). The wiring's resistance is not
 extracted. A strip now carries its finger's current up to 10 um to a bus instead of at most 3 um to
 a tooth, which adds a few ohms to a finger whose channel has about 3 kohm.
+
+Held value read while phase 2 began to close
+--------------------------------------------
+
+The sampling benches first read vsamp where the first gate of phase 2 had moved 5 % of vdda from its
+off rail, and the converter's node as its reset began. Both readings were off. By the time a gate of
+phase 2 has moved 165 mV, its overlap capacitance has already pulled vsamp down by about 5 mV, which
+read -82.3 mV at 0 V and +113.4 mV at vdda at tt, against -77.7 mV and +118.2 mV in the middle of
+the gap (sampling_dc on the extracted top of commit 8be2373). The converter's node, read just before
+its reset, had followed vsamp through the open switch 2 for several nanoseconds after phase 1 closed,
+by up to 9 mV at ff_cold (sampling at 31/64 on commit 580cab9). Both nodes are now read in the middle
+of the gap after their switch opens, and the measurement fails unless the closing phase's gates are
+still within 1 % of vdda of their off rails there.

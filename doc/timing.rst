@@ -131,9 +131,10 @@ The sampling and sampling_dc decks run at a relative tolerance of 1e-4 with a 20
 the default tolerance moves a held value by a few tenths of a millivolt and 1 ps of edge error moves a
 sample of the 31/64 sine by about 0.2 mV. Each setting was made one step finer alone at tt, with
 ``signoff sim signoff/clockphase.toml BENCH --corner tt --samples 0 -j 1`` on the extracted netlist
-of commit 580cab9 (``--at reltol=1e-5`` or ``--at tmax=10p``, and ``--at bins=31`` for the sine).
-The CPU time is the user time of the whole call, with the three calls of each deck running side by
-side.
+of commit 580cab9 (``--at reltol=1e-5`` or ``--at tmax=10p``, and ``--at bins=31`` for the sine),
+whose decks and circuit are those of commit 6702f13, and the waveforms were measured again by the
+measurement of commit 6702f13. The CPU time is the user time of the whole call, with the three calls
+of each deck running side by side.
 
 .. list-table::
    :header-rows: 1

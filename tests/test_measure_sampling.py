@@ -172,49 +172,24 @@ def test_sampling_at_low_frequency(waves, tmp_path, measure):
     assert result.figures["sfdr_db"] == pytest.approx(65, abs=0.05)
 
 
-def test_incoherent_file_fails(waves, tmp_path, measure):
-    held = 1.65 + tone(31, 1.5)
-    write_sampling(waves, tmp_path, sampling_columns(waves, held, held, bins=30.6))
-
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
+def assert_refused(result, *words):
     assert result.code == 1
     assert result.stdout == ""
-    assert "not coherent" in result.stderr
+    for word in words:
+        assert word in result.stderr
 
 
-def test_short_file_fails(waves, tmp_path, measure):
-    held = 1.65 + tone(31, 1.5)
-    write_sampling(waves, tmp_path, sampling_columns(waves, held[:40], held[:40], periods=44))
+@pytest.mark.parametrize("count, options, words", [
+    (POINTS, {"bins": 30.6}, ["not coherent"]),
+    (40, {"periods": 44}, ["65 needed"]),
+    (POINTS, {"reset_end": 0.58}, ["reset is on", "as phase 2 closes"]),
+    (POINTS, {"reset_start": 0.02}, ["as the converter's node is read"]),
+])
+def test_broken_sampling_file_fails(waves, tmp_path, measure, count, options, words):
+    held = (1.65 + tone(31, 1.5))[:count]
+    write_sampling(waves, tmp_path, sampling_columns(waves, held, held, **options))
 
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "65 needed" in result.stderr
-
-
-def test_reset_into_phase_two_fails(waves, tmp_path, measure):
-    held = 1.65 + tone(31, 1.5)
-    write_sampling(waves, tmp_path, sampling_columns(waves, held, held, reset_end=0.58))
-
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "reset is on" in result.stderr
-    assert "as phase 2 closes" in result.stderr
-
-
-def test_reset_before_the_reading_fails(waves, tmp_path, measure):
-    held = 1.65 + tone(31, 1.5)
-    write_sampling(waves, tmp_path, sampling_columns(waves, held, held, reset_start=0.02))
-
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "as the converter's node is read" in result.stderr
+    assert_refused(measure("sampling", tmp_path, "--skip", str(SKIP)), *words)
 
 
 def test_closing_gate_on_the_move_fails(waves, tmp_path, measure):
@@ -224,11 +199,7 @@ def test_closing_gate_on_the_move_fails(waves, tmp_path, measure):
     columns["g2n"] = np.where(columns["g2n"] < 0.5 * 3.3, np.maximum(columns["g2n"], 0.05), columns["g2n"])
     write_sampling(waves, tmp_path, columns)
 
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "before phase 2 closes" in result.stderr
+    assert_refused(measure("sampling", tmp_path, "--skip", str(SKIP)), "before phase 2 closes")
 
 
 def test_garbled_sampling_file_fails(waves, tmp_path, command):
@@ -241,11 +212,7 @@ def test_garbled_sampling_file_fails(waves, tmp_path, command):
     lines[500] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
 
-    result = command("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "non-numeric" in result.stderr
+    assert_refused(command("sampling", tmp_path, "--skip", str(SKIP)), "non-numeric")
 
 
 def test_missing_reset_column_fails(waves, tmp_path, measure):
@@ -254,11 +221,7 @@ def test_missing_reset_column_fails(waves, tmp_path, measure):
     del columns["reset"]
     write_sampling(waves, tmp_path, columns)
 
-    result = measure("sampling", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "reset" in result.stderr
+    assert_refused(measure("sampling", tmp_path, "--skip", str(SKIP)), "reset")
 
 
 # the DC deck's file
@@ -341,18 +304,10 @@ def test_dc_largest_error_at_either_end(waves, tmp_path, measure):
 def test_dc_without_powerdown_fails(waves, tmp_path, measure):
     waves.write(tmp_path / "sampling_dc.txt", dc_columns(waves, lambda source: source, pd_rises=False))
 
-    result = measure("sampling_dc", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "pd never rises" in result.stderr
+    assert_refused(measure("sampling_dc", tmp_path, "--skip", str(SKIP)), "pd never rises")
 
 
 def test_dc_without_step_fails(waves, tmp_path, measure):
     waves.write(tmp_path / "sampling_dc.txt", dc_columns(waves, lambda source: source, step=(1.5, 1.7)))
 
-    result = measure("sampling_dc", tmp_path, "--skip", str(SKIP))
-
-    assert result.code == 1
-    assert result.stdout == ""
-    assert "no single step" in result.stderr
+    assert_refused(measure("sampling_dc", tmp_path, "--skip", str(SKIP)), "no single step")

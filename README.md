@@ -149,23 +149,23 @@ a run at all five corners was worst (`make sampling`, which runs them all). The 
 phase 1 has opened and the converter's node after phase 2 has opened. A 1 pF capacitor that a kit
 transmission gate resets to vdda/2 in every phase 1 stands in for the converter. The sampling_dc
 bench holds vin at 17 levels from 0 V to vdda, and then steps it by 1 V with pd high. Each project
-row holds the worst figure of `make sampling` on commit 580cab9 less a margin, and the two stretch
+row holds the worst figure of `make sampling` on commit 6702f13 less a margin, and the two stretch
 rows carry the goal of a 12-bit converter, which the driver does not reach. The figures below come
 from that run.
 
 | row | limit | extracted, tt | worst | status |
 |---|---|---|---|---|
-| sampling_sfdr_7 | converter's SFDR at 7/64, at least 40 dB | 43.8 dB | 42.9 dB, ff_cold | met |
-| sampling_sfdr_31 | converter's SFDR at 31/64, at least 37 dB | 41.8 dB | 40.0 dB, ss_hot | met |
-| sampling_enob_31 | effective bits at 31/64, at least 5.1 | 6.04 | 5.63, ss_cold | met |
+| sampling_sfdr_7 | converter's SFDR at 7/64, at least 39 dB | 43.6 dB | 42.7 dB, ff_cold | met |
+| sampling_sfdr_31 | converter's SFDR at 31/64, at least 36 dB | 41.9 dB | 39.6 dB, ss_hot | met |
+| sampling_enob_31 | effective bits at 31/64, at least 5.1 | 6.05 | 5.63, ss_cold | met |
 | sampling_residual | held value from a line, at most 25 mV | 14.5 mV | 19.2 mV, ff_cold | met |
-| sampling_error | held value less vin, at most 190 mV | 115 mV | 144 mV, ff_cold | met |
+| sampling_error | held value less vin, at most 200 mV | 120 mV | 150 mV, ff_cold | met |
 | sampling_feedthrough | share of a step on vin with both switches open, at most 2 % | 1.43 % | 1.58 %, ff_cold | met |
-| sampling_sfdr_12bit | at least 74 dB at 31/64 (stretch) | 41.8 dB | 40.0 dB, ss_hot | unmet |
+| sampling_sfdr_12bit | at least 74 dB at 31/64 (stretch) | 41.9 dB | 39.6 dB, ss_hot | unmet |
 | sampling_residual_12bit | at most 0.8 mV (stretch) | 14.5 mV | 19.2 mV, ff_cold | unmet |
 
-The switch's charge injection sets these figures. At tt the held value lies 85 mV below vin at 0 V
-and 115 mV above it at vdda, and a fitted line leaves up to 19 mV at ff_cold. The feedthrough was 2.6 % at tt and
+The switch's charge injection sets these figures. At tt the held value lies 80 mV below vin at 0 V
+and 120 mV above it at vdda, and a fitted line leaves up to 19 mV at ff_cold. The feedthrough was 2.6 % at tt and
 2.9 % at ff_cold before the switch's source and drain wiring was redrawn (doc/failures.rst).
 doc/datasheet.rst gives every corner and what removes the injection.
 

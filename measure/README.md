@@ -19,12 +19,18 @@ BENCH is one of the benches below. DIR is the folder that holds the bench output
 | powerdown | `powerdown.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | powerup | `powerup.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | pulses | `pulses.txt` | pd, clk, vdd, vdda, g1n, g1p, g2n, g2p | nonoverlap_min_ns, release_edges_min, phase2_first_count |
+| sampling | `sampling.txt` | clk, vdd, vdda, g1n, g1p, g2n, g2p, generator, vsamp, vout, reset | sfdr_db, thd_db, sndr_db, enob_bits, spur_order, the same with held_ in front, input_bins, nonoverlap_min_ns |
+| sampling_dc | `sampling_dc.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p, generator, vin, vsamp | offset_mv, gain_error_pct, residual_max_mv, error_max_mv, error_low_mv, error_high_mv, settling_max_mv, feedthrough_pct |
 
 phases also prints turnoff_order_min_ps, the NMOS gate's crossing less the PMOS gate's crossing of the off-going switch, the least over every handover. A negative value means that the PMOS gate crossed last.
 
 The model bench (`benches/model.py`) is a command bench of its own and uses the modules `wiring`, `loop` and `model` below. It prints nonoverlap_error_ps, the largest difference between the model's and the extracted circuit's non-overlap over the handovers of both duties, with the model's nonoverlap_min_ns and nonoverlap_max_ns, the circuit's circuit_nonoverlap_min_ns, reset_releases from the model's reset test with the corner's delays, and every model parameter in picoseconds. A failing model run or reset test exits with status 1. With `--model-only` (the loop bench) it stops after the model.
 
 The sign-off configuration runs phases with `--skip 2` and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
+
+sampling reads 64 samples from the whole periods after `--skip` (12 in the configuration: two for the release of pd and ten for settling). vsamp is read in the middle of the gap after phase 1 opens, and vout, the converter's node, in the middle of the gap after phase 2 opens, one period later for the same sample. The gates of the opening phase must be within 5 % of vdda of their off rails there and those of the closing phase within 1 %. The converter's reset must be off at both readings and rise once between them. The figures without a prefix are those of vout, and held_ marks those of vsamp. The number of input cycles in the 64 periods comes from the generator's crossings of its mid level and must be a whole number within 0.01 that shares no factor with 64; the spectrum is a plain 64-point transform with no window. SFDR is the fundamental over the largest other bin but DC, THD counts the harmonics of order 2 to 10, SNDR every bin but DC, the effective bits are (SNDR - 1.76 dB) / 6.02 dB, and spur_order is the lowest harmonic order that folds onto the largest spur.
+
+sampling_dc reads vsamp in the same gap in the second of the two periods of each of 17 levels, the first of them in the period after `--skip`, up to the last rise of pd. The levels are those of the generator at the readings. A least-squares line through the 17 readings gives offset_mv (its value at 0 V) and gain_error_pct, residual_max_mv is the largest distance from it, error_low_mv and error_high_mv are the held value less the level at the lowest and highest level, and settling_max_mv the largest difference between the two readings of a level. feedthrough_pct is the change of vsamp over the change of vin from 50 ns after pd rises to the end of the file, which must hold a single step of at least 0.5 V on the generator.
 
 ## Output
 
@@ -41,6 +47,8 @@ All figures are computed before any is printed. A file that is missing, empty, c
 | `anchored` | clock periods, per-half-period gate crossings, runt check, handovers and skews |
 | `power` | mean supply power over whole clock periods |
 | `track` | sampling error at the instant phase 1 begins to open |
+| `sampling` | the held and converter's samples in the non-overlap gaps, the DC line and the hold feedthrough |
+| `spectrum` | coherence of the input and the spectral figures of 64 samples |
 | `resistance` | switch on-resistance and input-range coverage |
 | `flip` | shifter delays for each step and the flip supply |
 | `powerdown` | gate distance from the off rail with pd high, and non-overlap without a clock |
