@@ -131,8 +131,8 @@ to scale.
 
 The non-overlap runs from the last 50 % crossing of either gate of the phase turning off to the
 first 50 % crossing of either gate of the phase turning on. The loop senses only the NMOS gate,
-which is the last of its pair to turn off at the five corners, by 1.7 ps at ff_cold and by up to
-31 ps elsewhere, but not at every crossing of the ranges. The non-overlap figures therefore take
+which is the last of its pair to turn off at the five corners, by 1.9 ps at ff_cold and by up to
+32 ps elsewhere, but not at every crossing of the ranges. The non-overlap figures therefore take
 the last crossing of either gate.
 
 .. image:: gates.png
@@ -147,7 +147,7 @@ Electrical characteristics
 
 Each figure names its source and its run. Extracted figures are from the extracted netlist of the
 drawn top, with its wiring capacitance, in ``signoff run signoff/clockphase.toml`` of ``.ci/run``
-on a clean clone of commit 7c21c0b. The level shifter's figures are from its schematic in
+on a clean clone of commit a4fe757. The level shifter's figures are from its schematic in
 the same run, because those benches instance the shifter alone. Min and max are over the five
 corners and name the corner, and typ is tt.
 
@@ -186,20 +186,20 @@ corners and name the corner, and typ is tt.
      - extracted
    * - Track error
      - sine of fclk/64 through 50 ohm
-     - 0.97 mV, ff_cold
-     - 1.85 mV
-     - 4.41 mV, ss_cold
+     - 1.03 mV, ff_cold
+     - 1.97 mV
+     - 4.30 mV, ss_cold
      - extracted
    * - Switch on-resistance
      - 0 V to vdda, ss_hot only
      -
      -
-     - 157 ohm
+     - 156 ohm
      - extracted
    * - Power from both supplies
      - 40 MHz, tt only
      -
-     - 0.670 mW
+     - 0.669 mW
      -
      - extracted
    * - Shifter rise delay
@@ -344,7 +344,7 @@ pulse was, and request 1 always sets first. The first phase-1 pulse is therefore
    * - pd high with clk running or stopped
      - gate distance from its off rail, % of vdda
      - 0.013 %
-     - 0.015 %, ss_hot
+     - 0.014 %, ss_hot
      - at most 5 %
      - extracted
    * - pd released at 8 points over the period, both supply orders
@@ -373,7 +373,7 @@ pulse was, and request 1 always sets first. The first phase-1 pulse is therefore
      - extracted
    * - power-up with a request forced set, both supply orders
      - gate distance from its off rail while pd is high
-     - 0.028 %
+     - 0.027 %
      - 0.030 %, ss_hot
      - at most 5 %
      - extracted
@@ -600,7 +600,7 @@ Layout
 The drawn core measures 85 x 79 um (0.0067 mm2). The switches sit at the bottom with the capacitor
 between them, the gate buffers stand on their switch, the shifters and down-shifter of each phase
 above them, and the phase generator on top. The phase-2 path mirrors the phase-1 path about the
-capacitor's centre line. The extracted netlist holds 805 fF of wiring capacitance, which lengthens
-the loop, so the extracted non-overlap is 0.68 ns longer than the schematic's at tt and 0.48 ns
-longer at ff_cold, where the schematic without wiring gives only 0.79 ns. The layout is therefore
+capacitor's centre line. The extracted netlist holds 773 fF of wiring capacitance, which lengthens
+the loop, so the extracted non-overlap is 0.68 ns longer than the bare schematic's at tt and
+0.48 ns longer at ff_cold, where the schematic without wiring gives only 0.79 ns. The layout is therefore
 part of the non-overlap guarantee.

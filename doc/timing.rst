@@ -193,19 +193,22 @@ need the finer tolerance, at a third more CPU time.
 Whole run
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 7c21c0b, with every row on the extracted netlist,
-took 15 min 32 s of wall time on the 8-core development machine and 112.7 CPU minutes (111.1 min
-user, 1.6 min system); signoff's spec stage took 854 s of the wall time. Each ngspice run takes one
-thread, so a 2-core machine needs about 57 minutes, within CI's limit of 120 minutes. The run of
+The whole ``.ci/run`` on a clean clone of commit a4fe757, with every row on the extracted netlist,
+took 16 min 56 s of wall time on the 8-core development machine and 120.6 CPU minutes (119.0 min
+user, 1.6 min system); signoff's spec stage took 936 s of the wall time. Each ngspice run takes one
+thread, so a 2-core machine needs about 60 minutes, within CI's limit of 120 minutes. The sampling
+benches at tt and at their worst corners added 14.9 minutes of runs to the 112.7 CPU minutes of
+commit 7c21c0b, and the other benches took about 7 minutes less than in that run. The run of
 commit a007235, before the loop was shortened, took 30 min 14 s and 220 CPU minutes: the shorter
 loop's faster edges cut the time of every whole-circuit bench by half or more, while the flip
 bench's 31 supply steps in place of 9 added about 11 minutes.
 
 ``make schematic`` on commit 91b4a39, with its extraction and 27 runs at ``-j 3``, took 3 min 36 s of
-wall time and 9.4 CPU minutes.
+wall time and 9.4 CPU minutes. ``make sampling``, 15 runs at ``-j 6``, took about 9 minutes of wall
+time on commit 6702f13.
 
 The time of each bench is the sum over its runs, taken from the file times of the run folders of
-the same CI run:
+the CI run of commit a4fe757:
 
 .. list-table::
    :header-rows: 1
@@ -216,44 +219,52 @@ the same CI run:
      - Longest run
    * - flip (ss_cold and fs_cold, 100 samples each, 31 supply steps)
      - 200
-     - 45.0
-     - 16 s
+     - 42.3
+     - 14 s
    * - phases (10 at 40 MHz, 10 at 80 MHz, 100 mismatch samples, 1 for power)
      - 121
-     - 21.1
-     - 16 s
+     - 19.3
+     - 12 s
+   * - sampling (tt at both frequencies, ff_cold at 7/64, ss_hot and ss_cold at 31/64)
+     - 5
+     - 12.3
+     - 151 s
    * - powerdown
      - 5
      - 11.8
-     - 144 s
-   * - powerup (forced latches)
-     - 30
-     - 9.9
-     - 22 s
+     - 147 s
    * - function
      - 5
-     - 9.9
-     - 124 s
+     - 9.6
+     - 121 s
+   * - powerup (forced latches)
+     - 30
+     - 8.5
+     - 19 s
    * - pulses
      - 5
-     - 7.7
-     - 95 s
+     - 6.9
+     - 85 s
+   * - sampling_dc (tt and ff_cold)
+     - 2
+     - 2.6
+     - 79 s
    * - model (blocks, model and the whole circuit at two duties)
      - 5
-     - 2.4
-     - 31 s
+     - 2.6
+     - 32 s
    * - loop (blocks and model)
      - 5
-     - 1.0
-     - 13 s
+     - 0.9
+     - 11 s
    * - level_shifter (shifter_rise)
      - 5
      - 0.4
-     - 6 s
+     - 5 s
    * - ron
      - 1
-     - 0.4
-     - 22 s
+     - 0.3
+     - 21 s
 
 Turn-off order
 --------------
@@ -261,7 +272,7 @@ Turn-off order
 The phases bench prints the turn-off order of each switch: its NMOS gate's crossing less its PMOS
 gate's crossing, the least over every handover. A negative figure means that the PMOS gate crossed
 last, which the loop does not see; the non-overlap figures take the last crossing of either gate,
-so they hold either way. On the extracted netlist (signoff run in ``.ci/run`` of commit 7c21c0b)
+so they hold either way. On the extracted netlist (signoff run in ``.ci/run`` of commit a4fe757)
 the least figures at 40 MHz were:
 
 .. list-table::
@@ -274,12 +285,12 @@ the least figures at 40 MHz were:
      - ff_cold
      - fs_cold
    * - NMOS less PMOS crossing
-     - +10.3 ps
-     - +31.2 ps
-     - +21.1 ps
-     - +1.7 ps
-     - +21.9 ps
+     - +10.5 ps
+     - +31.6 ps
+     - +21.4 ps
+     - +1.9 ps
+     - +22.1 ps
 
-The NMOS gate crosses last at every corner, by only 1.7 ps at ff_cold. At crossings of the ranges
+The NMOS gate crosses last at every corner, by only 1.9 ps at ff_cold. At crossings of the ranges
 the PMOS gate can be last, by 11.0 ps at sf, 1.6 V, 3.0 V, 85 C and by 3.3 ps at ff_cold with 3.0 V
 analog (case S5 of the design review).

@@ -64,7 +64,7 @@ Every row of the specification is judged on the extracted netlist of the drawn t
 parasitic capacitance, at the five corners: tt (27 C, 1.8 V, 3.3 V), ss_hot (85 C), ss_cold
 (-40 C), ff_cold and fs_cold (-40 C), each slow corner at the lowest supplies and each fast one at
 the highest. The extracted column comes from `signoff run signoff/clockphase.toml` in `.ci/run`,
-on a clean clone of commit 7c21c0b. The schematic columns come from `make schematic` on commit
+on a clean clone of commit a4fe757. The schematic columns come from `make schematic` on commit
 91b4a39, which holds the same circuit, on the schematic with estimated wire loads and without
 mismatch. Each net of the schematic, in the top and inside each leaf instance, carries to vss the
 wiring capacitance that the extracted netlist of the drawn top gives that net, and a coupling
@@ -78,25 +78,29 @@ The flip rows instance the level shifter alone, so they run on its schematic in 
 | gate_skew | at most 300 ps | 85 ps | 129 ps, ss_hot | 92 ps | 140 ps, ss_hot | met |
 | nonoverlap_mismatch_mean | at least 0.6 ns at ff_cold | not run | not run | | 1.26 ns | met |
 | nonoverlap_mismatch_sigma | mean less 4 sigma at least 0.6 ns (stretch) | not run | not run | | 7.0 ps; mean less 4 sigma 1.24 ns | met |
-| ron | at most 300 ohm at ss_hot | | 156 ohm | | 157 ohm | met |
+| ron | at most 300 ohm at ss_hot | | 156 ohm | | 156 ohm | met |
 | flip_p1n/p1p/p2n/p2p_mean | at most 1.5 V at ss_cold, 3.6 V | | | | 1.137 to 1.139 V (leaf schematic) | met |
 | flip_..._sigma | mean plus 4 sigma at most 1.5 V (stretch, 1.35 V) | | | | 4.1 to 4.9 mV; mean plus 4 sigma 1.159 V | met |
-| power | at most 1 mW at tt | 0.648 mW | | 0.670 mW | | met |
-| function_tt | at most 10 mV at tt | 1.71 mV | | 1.85 mV | | met |
-| function | at most 10 mV | 1.71 mV | 4.41 mV, ss_cold | 1.85 mV | 4.41 mV, ss_cold | met |
+| power | at most 1 mW at tt | 0.648 mW | | 0.669 mW | | met |
+| function_tt | at most 10 mV at tt | 1.71 mV | | 1.97 mV | | met |
+| function | at most 10 mV | 1.71 mV | 4.41 mV, ss_cold | 1.97 mV | 4.30 mV, ss_cold | met |
 | function_nonoverlap | at least 1 ns | 1.71 ns | 1.28 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
-| powerdown_off | at most 5 % | not run | not run | 0.013 % | 0.015 %, ss_hot | met |
+| powerdown_off | at most 5 % | not run | not run | 0.013 % | 0.014 %, ss_hot | met |
 | powerdown_nonoverlap | at least 1 ns | not run | not run | 1.71 ns | 1.27 ns, ff_cold | met |
 | nonoverlap_80mhz | at least 1 ns at 80 MHz (stretch) | 1.71 ns | 1.29 ns, ff_cold | 1.71 ns | 1.27 ns, ff_cold | met |
 | model_agreement | at most 150 ps | | | 2.4 ps | 24.3 ps, ss_hot | met |
 
-The extracted netlist of the drawn top holds 805 fF of wiring capacitance, which slows the loop:
-the non-overlap grows by 0.68 ns at tt and by 0.48 ns at ff_cold, and the power at tt by a third.
-On the schematic without that wiring the least non-overlap at ff_cold is 0.79 ns, below the 1 ns
+The extracted netlist of the drawn top holds 773 fF of wiring capacitance, which slows the loop.
+Against the bare schematic without it, the non-overlap grew by 0.68 ns at tt and by 0.48 ns at
+ff_cold, and the power at tt by a third (commit 7c21c0b, before the switch was redrawn). On the
+schematic without that wiring the least non-overlap at ff_cold is 0.79 ns, below the 1 ns
 limit, so the drawn wiring carries part of the margin there. The least non-overlap over 100
 mismatch samples at ff_cold had a mean of 1.26 ns and a sigma of 7.0 ps.
 signoff/clockphase_drawn.toml, run in the same `.ci/run`, passed DRC, LVS and extraction of the
 top, and its row drawn_nonoverlap gave 1.71 ns at tt, 2.55 ns at ss_cold and 1.27 ns at ff_cold.
+The schematic columns were run before the switch's source and drain wiring was redrawn (commit
+b6a5433), which moved the extracted figures by at most 0.12 mV of track error, 0.4 ohm of
+on-resistance and 0.001 mW of power, and no non-overlap figure by more than 2 ps.
 
 The model agreement compares the real-number model, whose delays come from block simulations at
 each corner, with the whole extracted circuit at 40 MHz, 45 and 55 % duty (model bench). The
@@ -113,7 +117,7 @@ run.
 |---|---|---|---|---|
 | flip_fs_p1n/p1p/p2n/p2p_mean | at most 1.5 V at fs_cold | | 1.197 to 1.198 V (leaf schematic) | met |
 | flip_fs_..._sigma | mean plus 4 sigma at most 1.5 V | | 3.7 to 4.7 mV; mean plus 4 sigma 1.217 V | met |
-| powerup_forced_off | at most 5 % of vdda while pd is high | 0.028 % | 0.030 %, ss_hot | met |
+| powerup_forced_off | at most 5 % of vdda while pd is high | 0.027 % | 0.030 %, ss_hot | met |
 | powerup_forced_nonoverlap | at least 1 ns after pd falls | 1.71 ns | 1.27 ns, ff_cold | met |
 | pd_pulse_nonoverlap | at least 1 ns | 1.71 ns | 1.27 ns, ff_cold | met |
 | pd_pulse_release | at least 2 rising clk edges | 2 | 2 | met |
@@ -241,8 +245,8 @@ function benches) and prints its figures. The second runs the measurement tests.
 | `make noise` | the .noise check of kT/C at three temperatures |
 | `make signoff` | both sign-off configurations |
 
-`.ci/run` is what CI runs. It ends with the CPU time it used: on a clean clone of commit 7c21c0b it
-took 15 min 32 s on 8 cores and 112.7 CPU minutes, about 57 minutes on 2 cores (doc/timing.rst).
+`.ci/run` is what CI runs. It ends with the CPU time it used: on a clean clone of commit a4fe757 it
+took 16 min 56 s on 8 cores and 120.6 CPU minutes, about 60 minutes on 2 cores (doc/timing.rst).
 
 ## Sign-off
 
@@ -267,8 +271,9 @@ specification's logic bench, flow, slack rows and logic fault do not apply. It h
 amplifier and no self-biased block, so no stability or start-up row applies beyond the power-up
 cases.
 
-In `.ci/run` on a clean clone of commit 7c21c0b both configurations ended SIGNOFF PASS, every
+In `.ci/run` on a clean clone of commit a4fe757 both configurations ended SIGNOFF PASS, every
 fault was caught, and the model's testbench and reset test passed in `make test` and, with each
-corner's delays, in the model and loop benches. signoff/pending holds one item, the overlap from a
-clk pulse far outside the duty range (case S3 of the design review), which no row of the
-specification covers.
+corner's delays, in the model and loop benches. The held-sample stretch rows were printed as missed,
+as stretch rows gate nothing. signoff/pending holds two items, which no row of the specification
+covers: the overlap from a clk pulse far outside the duty range (case S3 of the design review), and
+the 12-bit goal of the held sample.
