@@ -36,8 +36,8 @@ def write_wiring(directory, netlist):
     if missing:
         raise MeasureError(f"{netlist}: no net {', '.join(missing)}")
     lines = [f".param wire_{net}={capacitance[net]:.6g}" for net in TOP_NETS]
-    lines.extend(wiring.leaf_copies(ROOT / "spice" / "clockphase.spice", "clockphase", ROOT / "build" / "netlist",
-                                    capacitance))
+    leaves = wiring.leaf_instances(ROOT / "spice" / "clockphase.spice", "clockphase")
+    lines.extend(wiring.leaf_copies(leaves, ROOT / "build" / "netlist", capacitance))
     path = directory / "wiring.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -385,3 +385,18 @@ its reset, had followed vsamp through the open switch 2 for several nanoseconds 
 by up to 9 mV at ff_cold (sampling at 31/64 on commit 580cab9). Both nodes are now read in the middle
 of the gap after their switch opens, and the measurement fails unless the closing phase's gates are
 still within 1 % of vdda of their off rails there.
+
+Held sample short of the 12-bit goal
+------------------------------------
+
+The stretch rows sampling_sfdr_12bit (at least 74 dB at 31/64 of the clock) and
+sampling_residual_12bit (at most 0.8 mV) are missed at every corner: 39.6 dB at ss_hot and 19.2 mV
+at ff_cold (``make sampling`` on commit 6702f13, and the CI run of commit a4fe757 at tt and the worst
+corners). The switch's charge injection and its resistance, which changes with vin, set both, so no
+change of the driver's timing or sizes reaches them. The one change made here, the redrawn source
+and drain wiring of the switch (commit b6a5433), was aimed at the hold feedthrough, which fell from
+2.64 % to 1.43 % at tt. It left the residual at 14.5 mV and the SFDR at 31/64 at 41.9 dB at tt,
+where the layout of commit ed102b5 gave 14.1 mV and 41.9 dB (sampling benches on the extracted
+tops). No attempt at the goal itself has been made yet. Bottom-plate sampling, which removes the
+injection that depends on vin, and a bootstrapped input switch, which holds its resistance nearly
+constant, are the cells that address it, and the goal stays in signoff/pending until they are built.

@@ -145,10 +145,10 @@ def leaf_instances(path, name):
     return found
 
 
-def leaf_copies(path, name, folder, capacitance):
-    """Annotated copies of the leaf cells of a top subcircuit, each read from folder/CELL.spice."""
+def leaf_copies(leaves, folder, capacitance):
+    """Annotated copies of leaf instances, each cell read from folder/CELL.spice."""
     return [annotated(Path(folder) / f"{cell}.spice", cell, instance, capacitance)
-            for instance, cell in leaf_instances(path, name).items()]
+            for instance, cell in leaves.items()]
 
 
 def wired(path, name, folder, capacitance):
@@ -175,4 +175,4 @@ def wired(path, name, folder, capacitance):
     for net in nets:
         lines.append(f"cwire_{net} {net} {ground} {capacitance[net]:.6g}")
     lines.append(f".ends {name}")
-    return "\n".join(["\n".join(lines) + "\n", *leaf_copies(path, name, folder, capacitance)])
+    return "\n".join(["\n".join(lines) + "\n", *leaf_copies(leaves, folder, capacitance)])
