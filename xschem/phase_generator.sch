@@ -183,7 +183,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2800 -780 0 0 {name=M42 W=0.5 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 2780 -780 0 0 {name=l124 lab=en}
 C {devices/lab_pin.sym} 2820 -810 0 1 {name=l125 lab=pd_hold}
 C {devices/lab_pin.sym} 2820 -750 0 1 {name=l126 lab=vss}
-T {request 1: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 -390 0 0 0.2 0.2 {}
+T {request 1: set while clk is high once g2n is seen low, granted by the arbiter, held until g1n is seen high} 200 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l127 lab=d1}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l128 lab=vdd}
@@ -192,39 +192,6 @@ C {sky130_fd_pr/nfet3_01v8.sym} 200 -180 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l130 lab=d1}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l131 lab=high1}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l133 lab=d2}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l134 lab=vdd}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l135 lab=set1}
-C {sky130_fd_pr/pfet3_01v8.sym} 540 -300 0 0 {name=M46 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -300 0 0 {name=l136 lab=c2}
-C {devices/lab_pin.sym} 560 -330 0 1 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} 560 -270 0 1 {name=l138 lab=set1}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 -300 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -300 0 0 {name=l139 lab=en}
-C {devices/lab_pin.sym} 700 -330 0 1 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 700 -270 0 1 {name=l141 lab=set1}
-C {sky130_fd_pr/pfet3_01v8.sym} 820 -300 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -300 0 0 {name=l142 lab=clk_i}
-C {devices/lab_pin.sym} 840 -330 0 1 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 840 -270 0 1 {name=l144 lab=set1}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 -180 0 0 {name=M49 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -180 0 0 {name=l145 lab=d2}
-C {devices/lab_pin.sym} 420 -210 0 1 {name=l146 lab=set1}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l147 lab=set1_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 -80 0 0 {name=M50 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l148 lab=c2}
-C {devices/lab_pin.sym} 420 -110 0 1 {name=l149 lab=set1_n_0}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l150 lab=set1_n_1}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 20 0 0 {name=M51 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 20 0 0 {name=l151 lab=en}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l152 lab=set1_n_1}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l153 lab=set1_n_2}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 120 0 0 {name=M52 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 120 0 0 {name=l154 lab=clk_i}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l155 lab=set1_n_2}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l156 lab=vss}
-T {nand4, 1/0.15 stack: the loop input d sits next to the output} 400 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 -300 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l157 lab=pd_hold}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l158 lab=vdd}
@@ -250,57 +217,7 @@ C {devices/lab_pin.sym} 1220 -80 0 0 {name=l172 lab=pd_hold}
 C {devices/lab_pin.sym} 1260 -110 0 1 {name=l173 lab=reset1}
 C {devices/lab_pin.sym} 1260 -50 0 1 {name=l174 lab=vss}
 T {aoi21: pd clears the request over its hold and its clock} 1100 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=M59 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l175 lab=set1}
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l176 lab=vdd}
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l177 lab=r1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 -300 0 0 {name=M60 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -300 0 0 {name=l178 lab=hold1}
-C {devices/lab_pin.sym} 1660 -330 0 1 {name=l179 lab=vdd}
-C {devices/lab_pin.sym} 1660 -270 0 1 {name=l180 lab=r1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 -180 0 0 {name=M61 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -180 0 0 {name=l181 lab=set1}
-C {devices/lab_pin.sym} 1520 -210 0 1 {name=l182 lab=r1}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l183 lab=r1_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 -80 0 0 {name=M62 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -80 0 0 {name=l184 lab=hold1}
-C {devices/lab_pin.sym} 1520 -110 0 1 {name=l185 lab=r1_n_0}
-C {devices/lab_pin.sym} 1520 -50 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1800 -300 0 0 {name=M63 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l187 lab=reset1}
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l188 lab=vdd}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l189 lab=hold1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1940 -300 0 0 {name=M64 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -300 0 0 {name=l190 lab=r1}
-C {devices/lab_pin.sym} 1960 -330 0 1 {name=l191 lab=vdd}
-C {devices/lab_pin.sym} 1960 -270 0 1 {name=l192 lab=hold1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 -180 0 0 {name=M65 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -180 0 0 {name=l193 lab=reset1}
-C {devices/lab_pin.sym} 1820 -210 0 1 {name=l194 lab=hold1}
-C {devices/lab_pin.sym} 1820 -150 0 1 {name=l195 lab=hold1_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 -80 0 0 {name=M66 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -80 0 0 {name=l196 lab=r1}
-C {devices/lab_pin.sym} 1820 -110 0 1 {name=l197 lab=hold1_n_0}
-C {devices/lab_pin.sym} 1820 -50 0 1 {name=l198 lab=vss}
-T {nand latch, 1/0.15: holds the request until its own gate is seen high} 1500 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2200 -300 0 0 {name=M67 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l199 lab=r1}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 2220 -270 0 1 {name=l201 lab=c1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2200 -180 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 -180 0 0 {name=l202 lab=r1}
-C {devices/lab_pin.sym} 2220 -210 0 1 {name=l203 lab=c1}
-C {devices/lab_pin.sym} 2220 -150 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2760 -300 0 0 {name=M72 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 -300 0 0 {name=l217 lab=r1}
-C {devices/lab_pin.sym} 2780 -330 0 1 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 2780 -270 0 1 {name=l219 lab=drive1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2760 -180 0 0 {name=M73 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 -180 0 0 {name=l220 lab=r1}
-C {devices/lab_pin.sym} 2780 -210 0 1 {name=l221 lab=drive1}
-C {devices/lab_pin.sym} 2780 -150 0 1 {name=l222 lab=vss}
-T {4/2 inverter straight from the request drives both shifters, because every delay here adds to the loop that limits the clock rate} 2200 -40 0 0 0.2 0.2 {}
-T {request 2: set by its clock edge once the other gate is seen low and the other request is withdrawn} 200 510 0 0 0.2 0.2 {}
+T {request 2: set while clk is low once g1n is seen low, granted by the arbiter, held until g2n is seen high} 200 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 600 0 0 {name=M74 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l223 lab=d2}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l224 lab=vdd}
@@ -309,39 +226,6 @@ C {sky130_fd_pr/nfet3_01v8.sym} 200 720 0 0 {name=M75 W=0.42 L=0.15 nf=1 mult=1 
 C {devices/lab_pin.sym} 180 720 0 0 {name=l226 lab=d2}
 C {devices/lab_pin.sym} 220 690 0 1 {name=l227 lab=high2}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=M76 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l229 lab=d1}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l231 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 540 600 0 0 {name=M77 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l232 lab=c1}
-C {devices/lab_pin.sym} 560 570 0 1 {name=l233 lab=vdd}
-C {devices/lab_pin.sym} 560 630 0 1 {name=l234 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 600 0 0 {name=M78 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l235 lab=en}
-C {devices/lab_pin.sym} 700 570 0 1 {name=l236 lab=vdd}
-C {devices/lab_pin.sym} 700 630 0 1 {name=l237 lab=set2}
-C {sky130_fd_pr/pfet3_01v8.sym} 820 600 0 0 {name=M79 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 600 0 0 {name=l238 lab=clkb}
-C {devices/lab_pin.sym} 840 570 0 1 {name=l239 lab=vdd}
-C {devices/lab_pin.sym} 840 630 0 1 {name=l240 lab=set2}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 720 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l241 lab=d1}
-C {devices/lab_pin.sym} 420 690 0 1 {name=l242 lab=set2}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l243 lab=set2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 820 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 820 0 0 {name=l244 lab=c1}
-C {devices/lab_pin.sym} 420 790 0 1 {name=l245 lab=set2_n_0}
-C {devices/lab_pin.sym} 420 850 0 1 {name=l246 lab=set2_n_1}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 920 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 920 0 0 {name=l247 lab=en}
-C {devices/lab_pin.sym} 420 890 0 1 {name=l248 lab=set2_n_1}
-C {devices/lab_pin.sym} 420 950 0 1 {name=l249 lab=set2_n_2}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 1020 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1020 0 0 {name=l250 lab=clkb}
-C {devices/lab_pin.sym} 420 990 0 1 {name=l251 lab=set2_n_2}
-C {devices/lab_pin.sym} 420 1050 0 1 {name=l252 lab=vss}
-T {nand4, 1/0.15 stack: the loop input d sits next to the output} 400 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 600 0 0 {name=M84 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l253 lab=pd_hold}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l254 lab=vdd}
@@ -367,56 +251,6 @@ C {devices/lab_pin.sym} 1220 820 0 0 {name=l268 lab=pd_hold}
 C {devices/lab_pin.sym} 1260 790 0 1 {name=l269 lab=reset2}
 C {devices/lab_pin.sym} 1260 850 0 1 {name=l270 lab=vss}
 T {aoi21: pd clears the request over its hold and its clock} 1100 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 600 0 0 {name=M90 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l271 lab=set2}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l272 lab=vdd}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l273 lab=r2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=M91 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l274 lab=hold2}
-C {devices/lab_pin.sym} 1660 570 0 1 {name=l275 lab=vdd}
-C {devices/lab_pin.sym} 1660 630 0 1 {name=l276 lab=r2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 720 0 0 {name=M92 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l277 lab=set2}
-C {devices/lab_pin.sym} 1520 690 0 1 {name=l278 lab=r2}
-C {devices/lab_pin.sym} 1520 750 0 1 {name=l279 lab=r2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 820 0 0 {name=M93 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 820 0 0 {name=l280 lab=hold2}
-C {devices/lab_pin.sym} 1520 790 0 1 {name=l281 lab=r2_n_0}
-C {devices/lab_pin.sym} 1520 850 0 1 {name=l282 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1800 600 0 0 {name=M94 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l283 lab=reset2}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l284 lab=vdd}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l285 lab=hold2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1940 600 0 0 {name=M95 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 600 0 0 {name=l286 lab=r2}
-C {devices/lab_pin.sym} 1960 570 0 1 {name=l287 lab=vdd}
-C {devices/lab_pin.sym} 1960 630 0 1 {name=l288 lab=hold2}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 720 0 0 {name=M96 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 720 0 0 {name=l289 lab=reset2}
-C {devices/lab_pin.sym} 1820 690 0 1 {name=l290 lab=hold2}
-C {devices/lab_pin.sym} 1820 750 0 1 {name=l291 lab=hold2_n_0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 820 0 0 {name=M97 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 820 0 0 {name=l292 lab=r2}
-C {devices/lab_pin.sym} 1820 790 0 1 {name=l293 lab=hold2_n_0}
-C {devices/lab_pin.sym} 1820 850 0 1 {name=l294 lab=vss}
-T {nand latch, 1/0.15: holds the request until its own gate is seen high} 1500 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M98 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l295 lab=r2}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l296 lab=vdd}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l297 lab=c2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M99 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 720 0 0 {name=l298 lab=r2}
-C {devices/lab_pin.sym} 2220 690 0 1 {name=l299 lab=c2}
-C {devices/lab_pin.sym} 2220 750 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2760 600 0 0 {name=M103 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 600 0 0 {name=l313 lab=r2}
-C {devices/lab_pin.sym} 2780 570 0 1 {name=l314 lab=vdd}
-C {devices/lab_pin.sym} 2780 630 0 1 {name=l315 lab=drive2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2760 720 0 0 {name=M104 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 720 0 0 {name=l316 lab=r2}
-C {devices/lab_pin.sym} 2780 690 0 1 {name=l317 lab=drive2}
-C {devices/lab_pin.sym} 2780 750 0 1 {name=l318 lab=vss}
-T {4/2 inverter straight from the request drives both shifters, because every delay here adds to the loop that limits the clock rate} 2200 860 0 0 0.2 0.2 {}
 T {pd sets both flops at once: each flop's forward and feedback inverter is a nor2 with pd, so every release waits two rising clk edges} 200 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 1500 0 0 {name=M105 W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l319 lab=pd}
@@ -450,3 +284,200 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1100 1620 0 0 {name=M112 W=0.42 L=0.15 nf=1 mult
 C {devices/lab_pin.sym} 1080 1620 0 0 {name=l340 lab=pd}
 C {devices/lab_pin.sym} 1120 1590 0 1 {name=l341 lab=s1c}
 C {devices/lab_pin.sym} 1120 1650 0 1 {name=l342 lab=vss}
+T {1/0.15 inverter: the inverted buffered clock for the phase 2 set enable} 480 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 -900 0 0 {name=M201 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -900 0 0 {name=l1001 lab=clk_i}
+C {devices/lab_pin.sym} 540 -930 0 1 {name=l1002 lab=vdd}
+C {devices/lab_pin.sym} 540 -870 0 1 {name=l1003 lab=clk_ib}
+C {sky130_fd_pr/nfet3_01v8.sym} 520 -780 0 0 {name=M202 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -780 0 0 {name=l1004 lab=clk_i}
+C {devices/lab_pin.sym} 540 -810 0 1 {name=l1005 lab=clk_ib}
+C {devices/lab_pin.sym} 540 -750 0 1 {name=l1006 lab=vss}
+T {nor3, 1.5/0.15 pull-up stack: each set enable needs the clock and the buffered clock at its level, so the two enables are never open together} 400 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=M203 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l1007 lab=clkb}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l1008 lab=vdd}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l1009 lab=enable1_a}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -200 0 0 {name=M204 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l1010 lab=clk_ib}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l1011 lab=enable1_a}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l1012 lab=enable1_b}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -100 0 0 {name=M205 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l1013 lab=pd_hold}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l1014 lab=enable1_b}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l1015 lab=enable1}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 20 0 0 {name=M206 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 20 0 0 {name=l1016 lab=clkb}
+C {devices/lab_pin.sym} 560 -10 0 1 {name=l1017 lab=enable1}
+C {devices/lab_pin.sym} 560 50 0 1 {name=l1018 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 20 0 0 {name=M207 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 20 0 0 {name=l1019 lab=clk_ib}
+C {devices/lab_pin.sym} 700 -10 0 1 {name=l1020 lab=enable1}
+C {devices/lab_pin.sym} 700 50 0 1 {name=l1021 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 820 20 0 0 {name=M208 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 20 0 0 {name=l1022 lab=pd_hold}
+C {devices/lab_pin.sym} 840 -10 0 1 {name=l1023 lab=enable1}
+C {devices/lab_pin.sym} 840 50 0 1 {name=l1024 lab=vss}
+T {arbiter, low for a granted request: the other side's node sits at the foot of the stack and on a 2/0.15 pull-up, so a held request keeps the other off, and the loop input d sits next to the output} 1500 180 0 0 0.2 0.2 {}
+T {the reset pulls the node up through one 2/0.15 device, because that edge starts the turn-off of this phase} 1500 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=M209 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l1025 lab=arbiter2}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l1026 lab=vdd}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l1027 lab=arbiter1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 -300 0 0 {name=M210 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l1028 lab=reset1}
+C {devices/lab_pin.sym} 1660 -330 0 1 {name=l1029 lab=vdd}
+C {devices/lab_pin.sym} 1660 -270 0 1 {name=l1030 lab=arbiter1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 -300 0 0 {name=M211 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -300 0 0 {name=l1031 lab=d2}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l1032 lab=vdd}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l1033 lab=arbiter1_pull}
+C {sky130_fd_pr/pfet3_01v8.sym} 1920 -300 0 0 {name=M212 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -300 0 0 {name=l1034 lab=enable1}
+C {devices/lab_pin.sym} 1940 -330 0 1 {name=l1035 lab=vdd}
+C {devices/lab_pin.sym} 1940 -270 0 1 {name=l1036 lab=arbiter1_pull}
+C {sky130_fd_pr/pfet3_01v8.sym} 1850 -200 0 0 {name=M213 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1830 -200 0 0 {name=l1037 lab=hold1}
+C {devices/lab_pin.sym} 1870 -230 0 1 {name=l1038 lab=arbiter1_pull}
+C {devices/lab_pin.sym} 1870 -170 0 1 {name=l1039 lab=arbiter1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -80 0 0 {name=M214 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -80 0 0 {name=l1040 lab=d2}
+C {devices/lab_pin.sym} 1520 -110 0 1 {name=l1041 lab=arbiter1}
+C {devices/lab_pin.sym} 1520 -50 0 1 {name=l1042 lab=arbiter1_set}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 20 0 0 {name=M215 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 20 0 0 {name=l1043 lab=enable1}
+C {devices/lab_pin.sym} 1520 -10 0 1 {name=l1044 lab=arbiter1_set}
+C {devices/lab_pin.sym} 1520 50 0 1 {name=l1045 lab=arbiter1_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 -80 0 0 {name=M216 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -80 0 0 {name=l1046 lab=hold1}
+C {devices/lab_pin.sym} 1660 -110 0 1 {name=l1047 lab=arbiter1}
+C {devices/lab_pin.sym} 1660 -50 0 1 {name=l1048 lab=arbiter1_hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 20 0 0 {name=M217 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 20 0 0 {name=l1049 lab=reset1}
+C {devices/lab_pin.sym} 1660 -10 0 1 {name=l1050 lab=arbiter1_hold}
+C {devices/lab_pin.sym} 1660 50 0 1 {name=l1051 lab=arbiter1_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 1570 120 0 0 {name=M218 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 120 0 0 {name=l1052 lab=arbiter2}
+C {devices/lab_pin.sym} 1590 90 0 1 {name=l1053 lab=arbiter1_foot}
+C {devices/lab_pin.sym} 1590 150 0 1 {name=l1054 lab=vss}
+T {1/0.5 hold inverter latches the request on its own gain, apart from the filter} 2200 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -300 0 0 {name=M219 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l1055 lab=arbiter1}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l1056 lab=vdd}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=l1057 lab=hold1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -180 0 0 {name=M220 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l1058 lab=arbiter1}
+C {devices/lab_pin.sym} 2220 -210 0 1 {name=l1059 lab=hold1}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l1060 lab=vss}
+T {filter: an inverter of this node supplied from the other node, so no grant passes while the two are within a threshold of each other} 2500 180 0 0 0.2 0.2 {}
+T {4/2 inverter from the grant drives both shifters, because every delay here adds to the loop that limits the clock rate} 2500 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -300 0 0 {name=M221 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l1061 lab=arbiter1}
+C {devices/lab_pin.sym} 2520 -330 0 1 {name=l1062 lab=arbiter2}
+C {devices/lab_pin.sym} 2520 -270 0 1 {name=l1063 lab=grant1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2500 -180 0 0 {name=M222 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -180 0 0 {name=l1064 lab=arbiter1}
+C {devices/lab_pin.sym} 2520 -210 0 1 {name=l1065 lab=grant1}
+C {devices/lab_pin.sym} 2520 -150 0 1 {name=l1066 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2760 -300 0 0 {name=M223 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -300 0 0 {name=l1067 lab=grant1}
+C {devices/lab_pin.sym} 2780 -330 0 1 {name=l1068 lab=vdd}
+C {devices/lab_pin.sym} 2780 -270 0 1 {name=l1069 lab=drive1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 -180 0 0 {name=M224 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -180 0 0 {name=l1070 lab=grant1}
+C {devices/lab_pin.sym} 2780 -210 0 1 {name=l1071 lab=drive1}
+C {devices/lab_pin.sym} 2780 -150 0 1 {name=l1072 lab=vss}
+T {nor3, 1.5/0.15 pull-up stack: each set enable needs the clock and the buffered clock at its level, so the two enables are never open together} 400 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=M225 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l1073 lab=clk}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l1074 lab=vdd}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l1075 lab=enable2_a}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 700 0 0 {name=M226 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l1076 lab=clk_i}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l1077 lab=enable2_a}
+C {devices/lab_pin.sym} 420 730 0 1 {name=l1078 lab=enable2_b}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 800 0 0 {name=M227 W=1.5 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l1079 lab=pd_hold}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l1080 lab=enable2_b}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l1081 lab=enable2}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 920 0 0 {name=M228 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 920 0 0 {name=l1082 lab=clk}
+C {devices/lab_pin.sym} 560 890 0 1 {name=l1083 lab=enable2}
+C {devices/lab_pin.sym} 560 950 0 1 {name=l1084 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 920 0 0 {name=M229 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 920 0 0 {name=l1085 lab=clk_i}
+C {devices/lab_pin.sym} 700 890 0 1 {name=l1086 lab=enable2}
+C {devices/lab_pin.sym} 700 950 0 1 {name=l1087 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 820 920 0 0 {name=M230 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 920 0 0 {name=l1088 lab=pd_hold}
+C {devices/lab_pin.sym} 840 890 0 1 {name=l1089 lab=enable2}
+C {devices/lab_pin.sym} 840 950 0 1 {name=l1090 lab=vss}
+T {arbiter, low for a granted request: the other side's node sits at the foot of the stack and on a 2/0.15 pull-up, so a held request keeps the other off, and the loop input d sits next to the output} 1500 1080 0 0 0.2 0.2 {}
+T {the reset pulls the node up through one 2/0.15 device, because that edge starts the turn-off of this phase} 1500 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 600 0 0 {name=M231 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l1091 lab=arbiter1}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l1092 lab=vdd}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l1093 lab=arbiter2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=M232 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l1094 lab=reset2}
+C {devices/lab_pin.sym} 1660 570 0 1 {name=l1095 lab=vdd}
+C {devices/lab_pin.sym} 1660 630 0 1 {name=l1096 lab=arbiter2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 600 0 0 {name=M233 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 600 0 0 {name=l1097 lab=d1}
+C {devices/lab_pin.sym} 1800 570 0 1 {name=l1098 lab=vdd}
+C {devices/lab_pin.sym} 1800 630 0 1 {name=l1099 lab=arbiter2_pull}
+C {sky130_fd_pr/pfet3_01v8.sym} 1920 600 0 0 {name=M234 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l1100 lab=enable2}
+C {devices/lab_pin.sym} 1940 570 0 1 {name=l1101 lab=vdd}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l1102 lab=arbiter2_pull}
+C {sky130_fd_pr/pfet3_01v8.sym} 1850 700 0 0 {name=M235 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1830 700 0 0 {name=l1103 lab=hold2}
+C {devices/lab_pin.sym} 1870 670 0 1 {name=l1104 lab=arbiter2_pull}
+C {devices/lab_pin.sym} 1870 730 0 1 {name=l1105 lab=arbiter2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 820 0 0 {name=M236 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 820 0 0 {name=l1106 lab=d1}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l1107 lab=arbiter2}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=l1108 lab=arbiter2_set}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 920 0 0 {name=M237 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=l1109 lab=enable2}
+C {devices/lab_pin.sym} 1520 890 0 1 {name=l1110 lab=arbiter2_set}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=l1111 lab=arbiter2_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 820 0 0 {name=M238 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 820 0 0 {name=l1112 lab=hold2}
+C {devices/lab_pin.sym} 1660 790 0 1 {name=l1113 lab=arbiter2}
+C {devices/lab_pin.sym} 1660 850 0 1 {name=l1114 lab=arbiter2_hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 920 0 0 {name=M239 W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 920 0 0 {name=l1115 lab=reset2}
+C {devices/lab_pin.sym} 1660 890 0 1 {name=l1116 lab=arbiter2_hold}
+C {devices/lab_pin.sym} 1660 950 0 1 {name=l1117 lab=arbiter2_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 1570 1020 0 0 {name=M240 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 1020 0 0 {name=l1118 lab=arbiter1}
+C {devices/lab_pin.sym} 1590 990 0 1 {name=l1119 lab=arbiter2_foot}
+C {devices/lab_pin.sym} 1590 1050 0 1 {name=l1120 lab=vss}
+T {1/0.5 hold inverter latches the request on its own gain, apart from the filter} 2200 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M241 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l1121 lab=arbiter2}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l1122 lab=vdd}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l1123 lab=hold2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 720 0 0 {name=M242 W=0.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l1124 lab=arbiter2}
+C {devices/lab_pin.sym} 2220 690 0 1 {name=l1125 lab=hold2}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l1126 lab=vss}
+T {filter: an inverter of this node supplied from the other node, so no grant passes while the two are within a threshold of each other} 2500 1080 0 0 0.2 0.2 {}
+T {4/2 inverter from the grant drives both shifters, because every delay here adds to the loop that limits the clock rate} 2500 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 600 0 0 {name=M243 W=2 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l1127 lab=arbiter2}
+C {devices/lab_pin.sym} 2520 570 0 1 {name=l1128 lab=arbiter1}
+C {devices/lab_pin.sym} 2520 630 0 1 {name=l1129 lab=grant2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2500 720 0 0 {name=M244 W=1.5 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 720 0 0 {name=l1130 lab=arbiter2}
+C {devices/lab_pin.sym} 2520 690 0 1 {name=l1131 lab=grant2}
+C {devices/lab_pin.sym} 2520 750 0 1 {name=l1132 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2760 600 0 0 {name=M245 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 600 0 0 {name=l1133 lab=grant2}
+C {devices/lab_pin.sym} 2780 570 0 1 {name=l1134 lab=vdd}
+C {devices/lab_pin.sym} 2780 630 0 1 {name=l1135 lab=drive2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 720 0 0 {name=M246 W=2 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 720 0 0 {name=l1136 lab=grant2}
+C {devices/lab_pin.sym} 2780 690 0 1 {name=l1137 lab=drive2}
+C {devices/lab_pin.sym} 2780 750 0 1 {name=l1138 lab=vss}
