@@ -26,13 +26,13 @@ rsource vmid vin 50
 xdut clk pd vin vout vdd vdda 0 clockphase
 xload vout vmid 0 converter_load
 
-.ic v(xdut.xgenerator.r1)={(force == 1 || force == 3) ? core_set : 0}
-+ v(xdut.xgenerator.hold1)={(force == 1 || force == 3) ? 0 : core_set}
-+ v(xdut.xgenerator.r2)={(force == 2 || force == 3) ? core_set : 0}
-+ v(xdut.xgenerator.hold2)={(force == 2 || force == 3) ? 0 : core_set}
+.ic v(xdut.xgenerator.arbiter1)={(force == 1 || force == 3) ? 0 : core_set}
++ v(xdut.xgenerator.hold1)={(force == 1 || force == 3) ? core_set : 0}
++ v(xdut.xgenerator.arbiter2)={(force == 2 || force == 3) ? 0 : core_set}
++ v(xdut.xgenerator.hold2)={(force == 2 || force == 3) ? core_set : 0}
 
 .save v(clk) v(pd) v(vdd) v(vdda) v(xdut.g1n) v(xdut.g1p) v(xdut.g2n) v(xdut.g2p)
-.save v(xdut.xgenerator.r1) v(xdut.xgenerator.r2)
+.save v(xdut.xgenerator.hold1) v(xdut.xgenerator.hold2)
 .tran 20p {tstop} 0 {tmax}
 
 .control
@@ -41,8 +41,8 @@ let g1n = v(xdut.g1n)
 let g1p = v(xdut.g1p)
 let g2n = v(xdut.g2n)
 let g2p = v(xdut.g2p)
-let request1 = v(xdut.xgenerator.r1)
-let request2 = v(xdut.xgenerator.r2)
+let request1 = v(xdut.xgenerator.hold1)
+let request2 = v(xdut.xgenerator.hold2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
