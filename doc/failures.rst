@@ -400,3 +400,40 @@ where the layout of commit ed102b5 gave 14.1 mV and 41.9 dB (sampling benches on
 tops). No attempt at the goal itself has been made yet. Bottom-plate sampling, which removes the
 injection that depends on vin, and a bootstrapped input switch, which holds its resistance nearly
 constant, are the cells that address it, and the goal stays in signoff/pending until they are built.
+
+Both requests set by one falling clk edge
+-----------------------------------------
+
+A falling clk edge that arrived while request 1 was being set, after a high time of about 2.4 ns at
+tt or 1.8 ns at ff_cold, set both requests, and the phases overlapped for up to 2 ns (case S3 of the
+design review). The inverted clock rose one inverter delay before the buffered clock fell, so both
+set enables were open together, and request 2's set gate still saw request 1 withdrawn because its
+inverted copy had not yet fallen. An ngspice run of the wired schematic (make schematic's netlist)
+at tt overlapped for 2.02 ns after a 2.40 ns high pulse and for 1.94 ns after a 2.45 ns one. The set
+gates and request latches were replaced by an arbiter. Each set enable is a NOR3 of the clock, the
+buffered clock and pd, so the two enables are never open together. The two arbiter nodes cross
+couple, so a granted request keeps the other off, and each grant leaves through a filter supplied
+from the other node, so that no grant passes while the two nodes are near each other.
+
+Arbiter reset through two series PMOS
+-------------------------------------
+
+The arbiter's first cut was a plain complex gate, whose pull-up on reset ran through two series
+1/0.15 PMOS devices. That edge starts the turn-off of the phase, and at ss_hot with an 80 MHz clock
+and 45 % duty it came 0.57 ns later than the old latch's reset. Phase 1 then turned on 0.21 ns after
+clk fell instead of 0.32 ns before it (ngspice runs of the wired schematic, with estimated wiring on
+the new nets). The reset now pulls the node up through one 2/0.15 PMOS of its own. It cannot fight
+the set stack, because the set enable is low whenever the reset is asserted, apart from the clock
+edge itself. The same runs then gave phase 1 on 0.44 ns before clk fell and phase 2 0.69 ns before
+clk rose, against 0.32 ns and 0.30 ns for the old latches.
+
+Request held through the arbiter's filter
+-----------------------------------------
+
+In a second cut each arbiter node held itself through its own filter output. A high pulse that ended
+at the point where the arbiter resolved (2.2905 ns at tt on the wired schematic) left arbiter1 at 0.6
+to 0.7 V for about 0.5 ns while the filter passed 0.85 V, and drive1 sagged to 1.45 V, half a request
+on its way to the shifters. The filter is supplied from the other node, which sat at 1.6 V, so it did
+not block, and its weak output made the hold loop slow to resolve. Each node now has a 1/0.5 hold
+inverter of its own. At the resolving point (2.2736 ns) the grant stayed below 0.34 V and drive1
+within 20 mV of vdd while the node hung at 0.76 to 0.86 V, and the request then went through whole.
