@@ -48,20 +48,36 @@ def gate_off_error(waveform):
     return 100 * float(distances.max())
 
 
-def phase_intervals(waveform):
-    """(start, end, phase) of every interval in which either gate of a switch is on, in time order."""
+def phase_intervals(waveform, onset=0.5):
+    """(start, end, phase) of every interval in which either gate of a switch is on, in time order.
+
+    A gate is on once it has moved onset times vdda from its off rail.
+    """
     time = waveform.time
-    vdda = waveform["vdda"]
-    half = 0.5 * vdda
-    valid = _State(time, vdda, VDDA_VALID)
+    valid = _State(time, waveform["vdda"], VDDA_VALID)
     phases = []
     for phase in (1, 2):
-        nmos_on = _State(time, waveform[f"g{phase}n"], half)
-        pmos_off = _State(time, waveform[f"g{phase}p"], half)
+        nmos_on = _gate_on(waveform, f"g{phase}n", onset)
+        pmos_off = _gate_on(waveform, f"g{phase}p", onset)
         on = _intervals(time, (valid, nmos_on, pmos_off), lambda v, n, p: v & (n | ~p))
         phases.extend((start, end, phase) for start, end in on)
     phases.sort()
     return phases
+
+
+def gate_intervals(waveform, gate, onset):
+    """(start, end) of every interval in which one gate has moved onset times vdda from its off rail."""
+    valid = _State(waveform.time, waveform["vdda"], VDDA_VALID)
+    state = _gate_on(waveform, gate, onset)
+    if gate.endswith("n"):
+        return _intervals(waveform.time, (valid, state), lambda v, s: v & s)
+    return _intervals(waveform.time, (valid, state), lambda v, s: v & ~s)
+
+
+def _gate_on(waveform, gate, onset):
+    # the state of a pmos gate holds while the gate is off
+    share = onset if gate.endswith("n") else 1 - onset
+    return _State(waveform.time, waveform[gate], share * waveform["vdda"])
 
 
 def supplies_in_range(waveform):
@@ -80,6 +96,11 @@ def nonoverlaps(waveform, since=None):
     phases = phase_intervals(waveform)
     if since is not None:
         phases = [interval for interval in phases if interval[0] >= since]
+    return least_gap(waveform, phases)
+
+
+def least_gap(waveform, phases):
+    """Least signed gap over the handovers and any other overlap of (start, end, phase) intervals."""
 
     # handovers
     values = []
