@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchored, flip, power, powerdown, pulses, resistance, sampling, track
+from . import anchored, clock_pulses, flip, power, powerdown, pulses, resistance, sampling, track
 from .errors import MeasureError
 from .waveform import read
 
@@ -79,6 +79,25 @@ def pulses_bench(directory, skip):
     }, []
 
 
+def clock_pulses_bench(directory, skip):
+    waveform = read(directory / "clock_pulses.txt", clock_pulses.COLUMNS)
+    result = clock_pulses.analyse(waveform)
+    figures = {
+        "overlaps": float(len(result.overlaps)),
+        "overlap_max_ns": max((end - start for start, end in result.overlaps), default=0.0) * 1e9,
+        "nonoverlap_min_ns": result.nonoverlap_min * 1e9,
+        "runts": float(result.runts),
+        "shortest_on_ns": result.shortest_on * 1e9,
+    }
+    for level in clock_pulses.PHASES:
+        chosen = [pulse for pulse in result.pulses if pulse.level == level]
+        for number, pulse in enumerate(chosen, start=1):
+            figures[f"{level}_{number:02d}_width_ns"] = pulse.width * 1e9
+            figures[f"{level}_{number:02d}_on"] = float(pulse.turned_on)
+            figures[f"{level}_{number:02d}_overlap_ns"] = pulse.overlap * 1e9
+    return figures, []
+
+
 def sampling_bench(directory, skip):
     waveform = read(directory / "sampling.txt", anchored.COLUMNS + sampling.SINE_COLUMNS)
     found = sampling.sine(waveform, skip)
@@ -117,6 +136,7 @@ BENCHES = {
     "powerdown": powerdown_bench,
     "powerup": powerup_bench,
     "pulses": pulses_bench,
+    "clock_pulses": clock_pulses_bench,
     "sampling": sampling_bench,
     "sampling_dc": sampling_dc_bench,
 }

@@ -19,6 +19,7 @@ BENCH is one of the benches below. DIR is the folder that holds the bench output
 | powerdown | `powerdown.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | powerup | `powerup.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | pulses | `pulses.txt` | pd, clk, vdd, vdda, g1n, g1p, g2n, g2p | nonoverlap_min_ns, release_edges_min, phase2_first_count |
+| clock_pulses | `clock_pulses.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p | overlaps, overlap_max_ns, nonoverlap_min_ns, runts, shortest_on_ns, and for each pulse LEVEL_NN_width_ns, LEVEL_NN_on, LEVEL_NN_overlap_ns |
 | sampling | `sampling.txt` | clk, vdd, vdda, g1n, g1p, g2n, g2p, generator, vsamp, vout, reset | sfdr_db, thd_db, sndr_db, enob_bits, spur_order, the same with held_ in front, input_bins, nonoverlap_min_ns |
 | sampling_dc | `sampling_dc.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p, generator, vin, vsamp | offset_mv, gain_error_pct, residual_max_mv, error_max_mv, error_low_mv, error_high_mv, settling_max_mv, feedthrough_pct |
 
@@ -27,6 +28,10 @@ phases also prints turnoff_order_min_ps, the NMOS gate's crossing less the PMOS 
 The model bench (`benches/model.py`) is a command bench of its own and uses the modules `wiring`, `loop` and `model` below. It prints nonoverlap_error_ps, the largest difference between the model's and the extracted circuit's non-overlap over the handovers of both duties, with the model's nonoverlap_min_ns and nonoverlap_max_ns, the circuit's circuit_nonoverlap_min_ns, reset_releases from the model's reset test with the corner's delays, and every model parameter in picoseconds. A failing model run or reset test exits with status 1. With `--model-only` (the loop bench) it stops after the model.
 
 The sign-off configuration runs phases with `--skip 2` and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
+
+clock_pulses judges a gate by its distance from its off rail. An NMOS gate is on above 15 % of vdda and a PMOS gate below 85 %, and a phase is on while either of its gates is on. overlaps counts the intervals in which both phases are on, and overlap_max_ns is the longest of them (0 when there is none). nonoverlap_min_ns is the least signed gap over every handover between the phases by the same rule. A runt is an on-interval of a gate that never comes within 10 % of vdda of its on rail, and shortest_on_ns is the shortest on-interval of any gate that ends inside the file.
+
+A pulse is a clk level shorter than 20 ns that follows at least 20 ns of the other level, and its width is taken between clk's 50 % crossings. The file must hold the pulses of one sweep, 27 high and 27 low (the coarse sweep) or 41 of one level (a fine sweep), and must go on for at least 20 ns after its last clk edge. Each coarse width must lie within 50 ps of its nominal width, and the fine widths must step by 1 ps to within 0.5 ps. pd must be low from the first rising clk edge on. At the start of each pulse the gates of the phase that is on must lie within 10 % of vdda of their on rails, and those of the other phase within 10 % of their off rails. The pulses of each level are numbered in time order, high_01 to low_27. `_on` is 1 when the pulse's phase (phase 1 for a high pulse, phase 2 for a low one) turned on between the pulse's first edge and the next pulse, and `_overlap_ns` is the longest overlap that starts in that span. A fine sweep must straddle a change of outcome: its shortest and its longest pulse must differ in whether their phase turned on or in whether the phases overlapped after them.
 
 sampling reads 64 samples from the whole periods after `--skip` (12 in the configuration: two for the release of pd and ten for settling). vsamp is read in the middle of the gap after phase 1 opens, and vout, the converter's node, in the middle of the gap after phase 2 opens, one period later for the same sample. The gates of the opening phase must be within 5 % of vdda of their off rails there and those of the closing phase within 1 %. The converter's reset must be off at both readings and rise once between them. The figures without a prefix are those of vout, and held_ marks those of vsamp. The number of input cycles in the 64 periods comes from the generator's crossings of its mid level and must be a whole number within 0.01 that shares no factor with 64; the spectrum is a plain 64-point transform with no window. SFDR is the fundamental over the largest other bin but DC, THD counts the harmonics of order 2 to 10, SNDR every bin but DC, the effective bits are (SNDR - 1.76 dB) / 6.02 dB, and spur_order is the lowest harmonic order that folds onto the largest spur.
 
@@ -51,8 +56,9 @@ All figures are computed before any is printed. A file that is missing, empty, c
 | `spectrum` | coherence of the input and the spectral figures of 64 samples |
 | `resistance` | switch on-resistance and input-range coverage |
 | `flip` | shifter delays for each step and the flip supply |
-| `powerdown` | gate distance from the off rail with pd high, and non-overlap without a clock |
+| `powerdown` | gate distance from the off rail with pd high, on-intervals of a phase or a gate from a given distance off its rail, and non-overlap without a clock |
 | `pulses` | the clock edges that each pd release waits for, and which phase starts first |
+| `clock_pulses` | the pulses of a clock-pulse sweep and the sweep's kind, each pulse's outcome, and the overlaps and runts by the 15 % rule |
 | `wiring` | wiring capacitance of each net of the extracted top, leaf subcircuits annotated with it, and the schematic top whose nets carry it |
 | `loop` | the model's delays from the block deck's waveforms, each handover's non-overlap, and the largest difference between model and circuit |
 | `model` | the real-number model run in Icarus, its parameters, its summary line, and the loop budget of each half period |
