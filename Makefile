@@ -12,7 +12,7 @@ WIRED = build/netlist/clockphase_wired.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout picture typical schematic sampling blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
+.PHONY: all netlist layout picture typical schematic sampling clock-pulses blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
 
 all: netlist layout
 
@@ -51,6 +51,9 @@ doc/layout.png: build/layout/clockphase.gds layout/picture.py
 $(STIMULI): benches/powerdown_stimulus.py
 	python3 $<
 
+benches/clock_pulses_stimulus.spice: benches/clock_pulses_stimulus.py measure/clock_pulses.py
+	python3 $<
+
 # the whole circuit at typical on its extracted netlist, without mismatch
 typical: netlist layout
 	$(SIM) phases --corner tt --samples 0
@@ -73,6 +76,21 @@ schematic: $(WIRED) $(STIMULI)
 sampling: netlist layout
 	$(SIM) sampling sampling_dc --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --samples 0 --out build/sampling -j 3
 	python3 doc/plots/held_error.py doc/held_error.png build/sampling/spec/sampling_dc/tt build/sampling/spec/sampling_dc/ff_cold
+
+# outside sign-off: single clk pulses on the extracted netlist, the coarse sweep at every corner, then
+# fine sweeps of 1 ps about each edge of today's overlap windows (high pulses) and about the width at
+# which a low pulse first turns phase 2 on, at tt and ff_cold; the centres are nominal source widths
+CLOCK_PULSES = $(SIM) clock_pulses --samples 0 -j 3
+clock-pulses: netlist layout benches/clock_pulses_stimulus.spice
+	$(CLOCK_PULSES) --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --at kind=0 --out build/clock_pulses/coarse
+	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.41e-9 --out build/clock_pulses/high_tt_first
+	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.54e-9 --out build/clock_pulses/high_tt_last
+	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.74e-9 --out build/clock_pulses/high_ff_cold_first
+	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.855e-9 --out build/clock_pulses/high_ff_cold_last
+	$(CLOCK_PULSES) --corner tt --at kind=2 --at centre=2.62e-9 --out build/clock_pulses/low_tt
+	$(CLOCK_PULSES) --corner ff_cold --at kind=2 --at centre=1.9e-9 --out build/clock_pulses/low_ff_cold
+	python3 benches/clock_pulse_windows.py build/clock_pulses > build/clock_pulses/windows.toml
+	cat build/clock_pulses/windows.toml
 
 blocks: netlist
 	@for block in $(BLOCKS); do $(SIM) $$block --corner tt --samples 0 || exit 1; done
