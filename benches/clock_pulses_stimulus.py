@@ -128,7 +128,7 @@ def source(sequences):
     return "\n".join(lines)
 
 
-def main():
+def main(output=None):
     largest = max(FINE_OFFSETS) * FINE_STEP / NS
     sequences = {0: coarse(), 1: fine(high=True), 2: fine(high=False)}
     assert list(sequences) == list(KINDS)
@@ -142,7 +142,8 @@ def main():
         f".param tstop={{{choose([end.expression() for _, end in ordered])}}}",
         source(ordered),
     ]
-    Path(__file__).with_name("clock_pulses_stimulus.spice").write_text("\n".join(text) + "\n")
+    output = output or Path(__file__).with_name("clock_pulses_stimulus.spice")
+    output.write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,13 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import clock_pulses, powerdown, read
+
+ROOT = Path(__file__).resolve().parent.parent
 
 NS = 1e-9
 EDGE = 0.2 * NS
@@ -300,3 +306,27 @@ def test_missing_file_fails(tmp_path, measure):
     assert result.code == 1
     assert result.stdout == ""
     assert "missing file" in result.stderr
+
+
+def test_committed_stimulus_is_generated(tmp_path):
+    spec = importlib.util.spec_from_file_location("stimulus", ROOT / "benches" / "clock_pulses_stimulus.py")
+    stimulus = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stimulus)
+    stimulus.main(tmp_path / "stimulus.spice")
+
+    assert (tmp_path / "stimulus.spice").read_text() == (ROOT / "benches" / "clock_pulses_stimulus.spice").read_text()
+
+
+def test_recorded_windows():
+    text = (ROOT / "tests" / "cases" / "clock_pulse_windows_before.toml").read_text()
+    windows = tomllib.loads(text)
+
+    assert text.startswith("# make clock-pulses on commit ")
+    assert set(windows) == {"tt", "ff_cold"}
+    for corner in windows.values():
+        assert set(corner) == {"high", "low"}
+        for entry in corner.values():
+            if entry["overlap_max_ns"] > 0:
+                assert entry["below_ns"] < entry["first_ns"] <= entry["last_ns"] < entry["above_ns"]
+            else:
+                assert "first_ns" not in entry
