@@ -102,10 +102,11 @@ Operating conditions
    * - clock duty
      - 45 to 55 %
 
-clk must have no high or low time far below the duty range. A clk high pulse of about 1.8 ns at
-ff_cold or 2.5 ns at tt sets both requests at once, because the two set enables overlap for one
-inverter delay, and the phases overlap for up to 1.9 ns. A pulse shorter than the loop can leave a
-runt on the gates. The fix, set enables that cannot overlap, is not built yet.
+clk must have no high or low time far below the duty range. A clk high pulse of 1.718 to 1.832 ns
+at ff_cold, 2.394 to 2.528 ns at tt or about 3.6 ns at ss_hot sets both requests at once, because
+the two set enables overlap for one inverter delay, and the phases overlap for up to 2.8 ns, with an
+off gate counted as on from 15 % of vdda (``make clock-pulses`` on commit ccf062f). At tt a low
+pulse of 2.6275 ns did the same. A pulse shorter than the loop can leave a runt on the gates. The fix, set enables that cannot overlap, is not built yet.
 
 Every figure below is taken at five corners. tt is typical process at 27 C, 1.8 V and 3.3 V.
 ss_hot (85 C) and ss_cold (-40 C) are slow process at 1.6 V and 3.0 V with high passives. ff_cold is

@@ -207,6 +207,12 @@ bench's 31 supply steps in place of 9 added about 11 minutes.
 wall time and 9.4 CPU minutes. ``make sampling``, 15 runs at ``-j 6``, took about 9 minutes of wall
 time on commit 6702f13.
 
+``make clock-pulses`` on commit ccf062f, the coarse sweep at five corners at ``-j 3`` and then six
+fine sweeps one after another, took 13 min 12 s of wall time and 18.9 CPU minutes. One coarse run at
+tt (1.62 us, 54 pulses) took 2.0 CPU minutes and one fine run at tt (1.22 us, 41 pulses) 1.6 CPU
+minutes, each the user time of a ``signoff sim`` call with ``-j 1`` beside one or two others on the
+same circuit and stimulus. The fine run took 2.6 CPU minutes at a 10 ps step.
+
 The time of each bench is the sum over its runs, taken from the file times of the run folders of
 the CI run of commit a4fe757:
 
