@@ -78,7 +78,7 @@ sampling: netlist layout
 	python3 doc/plots/held_error.py doc/held_error.png build/sampling/spec/sampling_dc/tt build/sampling/spec/sampling_dc/ff_cold
 
 # outside sign-off: single clk pulses on the extracted netlist, the coarse sweep at every corner, then
-# fine sweeps of 1 ps about each edge of today's overlap windows (high pulses) and about the width at
+# fine sweeps of 1 ps about each edge of the overlap windows of high pulses and about the width at
 # which a low pulse first turns phase 2 on, at tt and ff_cold; the centres are nominal source widths
 CLOCK_PULSES = $(SIM) clock_pulses --samples 0 -j 3
 clock-pulses: netlist layout benches/clock_pulses_stimulus.spice
