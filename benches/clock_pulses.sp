@@ -1,8 +1,8 @@
 clock-phase driver with single clk pulses from a settled level, high and low, 0.2 ns to 10 ns wide
 .param vdd=1.8 vdda=3.3
 .param tmax=20p
-* kind 0 runs the coarse sweep, 1 the fine sweep of high pulses and 2 that of low pulses. A fine
-* sweep steps its widths by 1 ps about centre, whose default lies on the high-pulse race at tt.
+* kind 0 runs the coarse sweep, 1 the fine sweep of high pulses, 2 that of low pulses and 3 a short
+* sweep of high pulses from 1.6 to 4 ns. A fine sweep steps its widths by 1 ps about centre.
 .param kind=0 centre=2.41n
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/clock_pulses_stimulus.spice

@@ -17,6 +17,9 @@ COARSE_WIDTHS = tuple(width * NS for width in (
     0.2, 0.6, 1.0, 1.3, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8, 2.9, 3.0,
     3.2, 3.4, 3.6, 3.8, 4.0, 5.0, 7.0, 10.0,
 ))
+SHORT_WIDTHS = tuple(width * NS for width in (
+    1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4, 3.6, 3.8, 4.0,
+))
 FINE_STEP = 1 * PS
 FINE_OFFSETS = tuple(range(-20, 21))
 SETTLE = 25 * NS
@@ -26,7 +29,9 @@ KINDS = {
     0: ("coarse", len(COARSE_WIDTHS), len(COARSE_WIDTHS)),
     1: ("fine high", len(FINE_OFFSETS), 0),
     2: ("fine low", 0, len(FINE_OFFSETS)),
+    3: ("short", len(SHORT_WIDTHS), 0),
 }
+LISTED_WIDTHS = {0: COARSE_WIDTHS, 3: SHORT_WIDTHS}
 
 SETTLED = 20 * NS
 ONSET = 0.15
@@ -90,7 +95,7 @@ def analyse(waveform):
             (end - start for start, end in overlaps if pulse.start <= start < window_end), default=0.0
         )
 
-    if kind != 0:
+    if kind not in LISTED_WIDTHS:
         check_straddle(waveform, kind, pulses)
 
     runts, shortest = gate_figures(waveform)
@@ -142,8 +147,8 @@ def sweep_kind(waveform, pulses):
 def check_widths(waveform, kind, pulses):
     for level in PHASES:
         chosen = [pulse for pulse in pulses if pulse.level == level]
-        if kind == 0:
-            for number, (pulse, nominal) in enumerate(zip(chosen, COARSE_WIDTHS), start=1):
+        if kind in LISTED_WIDTHS:
+            for number, (pulse, nominal) in enumerate(zip(chosen, LISTED_WIDTHS[kind]), start=1):
                 if abs(pulse.width - nominal) > COARSE_TOLERANCE:
                     raise MeasureError(
                         f"{waveform.path}: {level} pulse {number} is {pulse.width / NS:.4f} ns wide at clk, "
