@@ -11,19 +11,26 @@ shifters and gate buffers lie inside the loop that sets it.
 Function
 --------
 
-Each phase has a request latch in the core domain. Request 1 is set while clk is high, pd is low,
-the NMOS gate of switch 2 (g2n) is seen low through its down-shifter, and request 2 is withdrawn.
-It is then held until g1n is seen high, and falls with clk after that. Request 2 mirrors it on the
-low level of clk. Each request drives a chain of one inverter, whose output (drive1 or drive2) feeds
-both level shifters of its phase. The chain adds no delay of its own, because the shifters and
-buffers inside the loop already give the non-overlap, and every added delay would lower the highest
-clock rate. Each shifter drives a tapered gate buffer, with three stages for the NMOS gate and two
-for the PMOS gate, so both gates of a switch take each edge from the same drive edge.
+Each phase has a request in the core domain, and the two requests meet in an arbiter. Request 1 is
+set while clk and the buffered clock are both high, pd is low and the NMOS gate of switch 2 (g2n)
+is seen low through its down-shifter. Request 2 mirrors it while both clocks are low. Each set
+enable is a NOR3 of the clock, the buffered clock and pd, so the two enables are never open
+together. Each arbiter node is low for a granted request. Its own hold inverter keeps it there until
+its NMOS gate is seen high and clk has left its level, and its stack stands on the other node, so a
+granted request holds the other off. Each grant leaves through a filter, an inverter of its node
+supplied from the other node, which passes nothing while the two nodes are within a threshold of
+each other. A clock edge that arrives while a request is being set can leave the arbiter undecided
+for a moment, and the filter then holds both grants off, so that moment delays a phase and never
+starts both. Each grant drives one inverter, whose output (drive1 or drive2) feeds both level
+shifters of its phase. The chain adds no delay of its own, because the shifters and buffers inside
+the loop already give the non-overlap, and every added delay would lower the highest clock rate.
+Each shifter drives a tapered gate buffer, with three stages for the NMOS gate and two for the PMOS
+gate, so both gates of a switch take each edge from the same drive edge.
 
 The loop of one handover therefore runs from the off-going request through its chain, shifter and
-buffer to its NMOS gate, back through that phase's down-shifter to the other latch, and through the
+buffer to its NMOS gate, back through that phase's down-shifter to the other side of the arbiter, and through the
 other chain, shifter and buffer to the on-going gates. The non-overlap is the second half of that
-loop. It cannot fall below the delay of the down-shifter, the latch, the drive inverter, the
+loop. It cannot fall below the delay of the down-shifter, the arbiter, the drive inverter, the
 shifter's fast falling edge and the buffer's turn-on, whatever the shifters' rise and fall delays
 do.
 
@@ -31,15 +38,16 @@ do.
 
               core domain (vdd)                                 analog domain (vdda)
 
-   clk ─┬─► request latch 1 ─► inverter ─► drive1 ─┬─► level shifter ─► buffer, 3 stages ─► g1n ─┐
-        │                                          └─► level shifter ─► buffer, 2 stages ─► g1p ─┤ switch 1: vin to vsamp
-   pd ──┤   set: g2n seen low, request 2 withdrawn; held until g1n seen high                     │
-        │                                                                                        │ 1 pF MIM: vsamp to vss
-        └─► request latch 2 ─► inverter ─► drive2 ─┬─► level shifter ─► buffer, 3 stages ─► g2n ─┤
-                                                   └─► level shifter ─► buffer, 2 stages ─► g2p ─┘ switch 2: vsamp to vout
-            set: g1n seen low, request 1 withdrawn; held until g2n seen high
+   clk ─┬─► arbiter, side 1 ─► filter ─► inverter ─► drive1 ─┬─► level shifter ─► buffer, 3 stages ─► g1n ─┐
+        │     set: both clocks high, g2n seen low             └─► level shifter ─► buffer, 2 stages ─► g1p ─┤ switch 1
+   pd ──┤     held until g1n seen high                                                                      │
+        │          ▲ │  each side's node holds the other off                                                │ 1 pF MIM
+        │          │ ▼                                                                                      │
+        └─► arbiter, side 2 ─► filter ─► inverter ─► drive2 ─┬─► level shifter ─► buffer, 3 stages ─► g2n ─┤
+              set: both clocks low, g1n seen low              └─► level shifter ─► buffer, 2 stages ─► g2p ─┘ switch 2
+              held until g2n seen high
 
-      g1n ─► down-shifter 1 ─► both latches            g2n ─► down-shifter 2 ─► both latches
+      g1n ─► down-shifter 1 ─► both sides            g2n ─► down-shifter 2 ─► both sides
 
 Ports
 -----
