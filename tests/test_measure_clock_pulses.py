@@ -111,6 +111,8 @@ def layout(kind, centre, count=None):
     if kind == 0:
         wanted = [("high", width) for width in clock_pulses.COARSE_WIDTHS]
         wanted += [("low", width) for width in clock_pulses.COARSE_WIDTHS]
+    elif kind == 3:
+        wanted = [("high", width) for width in clock_pulses.SHORT_WIDTHS]
     else:
         level = "high" if kind == 1 else "low"
         wanted = [(level, centre + offset * clock_pulses.FINE_STEP) for offset in clock_pulses.FINE_OFFSETS]
@@ -148,6 +150,18 @@ def test_clean_coarse_sweep(waves, tmp_path, measure):
             assert figures[f"{level}_{number:02d}_width_ns"] == pytest.approx(width / NS, abs=1e-5)
             assert figures[f"{level}_{number:02d}_on"] == (width >= 1.95 * NS)
             assert figures[f"{level}_{number:02d}_overlap_ns"] == 0
+
+
+def test_short_sweep(waves, tmp_path, measure):
+    Sweep(3).write(waves, tmp_path)
+
+    result = measure("clock_pulses", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["overlaps"] == 0
+    for number, width in enumerate(clock_pulses.SHORT_WIDTHS, start=1):
+        assert result.figures[f"high_{number:02d}_width_ns"] == pytest.approx(width / NS, abs=1e-5)
+    assert "low_01_width_ns" not in result.figures
 
 
 def test_overlap_by_onset_that_the_half_rule_misses(waves, tmp_path, measure):
