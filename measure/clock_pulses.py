@@ -220,11 +220,16 @@ def gate_figures(waveform):
         for start, end in gate_intervals(waveform, gate, ONSET):
             first = np.searchsorted(time, start, side="right")
             last = np.searchsorted(time, end, side="left")
+            # distance from the on rail over the interval, in shares of vdda
             if gate.endswith("n"):
-                reached = np.any(values[first:last] > (1 - RUNT_MARGIN) * vdda[first:last])
+                away = 1 - values[first:last] / vdda[first:last]
             else:
-                reached = np.any(values[first:last] < RUNT_MARGIN * vdda[first:last])
-            runts += not reached
+                away = values[first:last] / vdda[first:last]
+            near = away < RUNT_MARGIN
+            # a gate that never comes near its on rail is a runt, and so is every dip of an on gate
+            # that leaves the rail by more than the margin and comes back without turning off
+            visits = int(near[0]) + int(np.count_nonzero(near[1:] & ~near[:-1]))
+            runts += 1 if visits == 0 else visits - 1
             if end < time[-1]:
                 lengths.append(end - start)
     if not lengths:

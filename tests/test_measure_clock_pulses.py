@@ -197,6 +197,19 @@ def test_runt(waves, tmp_path, measure):
     assert result.figures["overlaps"] == 0
 
 
+def test_dip_of_a_gate_that_is_on(waves, tmp_path, measure):
+    sweep = Sweep(0)
+    centre = sweep.turn_on("high", 10, "g1n")[0]
+    sweep.changes["g1n"] += [[centre + 3 * NS, 0.6, EDGE], [centre + 4 * NS, 1.0, EDGE]]
+    sweep.write(waves, tmp_path)
+
+    result = measure("clock_pulses", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["runts"] == 1
+    assert result.figures["overlaps"] == 0
+
+
 @pytest.mark.parametrize("kind, level", [(1, "high"), (2, "low")])
 def test_fine_sweep_that_straddles(waves, tmp_path, measure, kind, level):
     Sweep(kind, threshold=2.4495 * NS).write(waves, tmp_path)

@@ -29,7 +29,7 @@ The model bench (`benches/model.py`) is a command bench of its own and uses the 
 
 The sign-off configuration runs phases with `--skip 2` and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
 
-clock_pulses judges a gate by its distance from its off rail. An NMOS gate is on above 15 % of vdda and a PMOS gate below 85 %, and a phase is on while either of its gates is on. overlaps counts the intervals in which both phases are on, and overlap_max_ns is the longest of them (0 when there is none). nonoverlap_min_ns is the least signed gap over every handover between the phases by the same rule. A runt is an on-interval of a gate that never comes within 10 % of vdda of its on rail, and shortest_on_ns is the shortest on-interval of any gate that ends inside the file.
+clock_pulses judges a gate by its distance from its off rail. An NMOS gate is on above 15 % of vdda and a PMOS gate below 85 %, and a phase is on while either of its gates is on. overlaps counts the intervals in which both phases are on, and overlap_max_ns is the longest of them (0 when there is none). nonoverlap_min_ns is the least signed gap over every handover between the phases by the same rule. A runt is an on-interval of a gate that never comes within 10 % of vdda of its on rail, or a dip of a gate that is on, which leaves that band and comes back without turning off. shortest_on_ns is the shortest on-interval of any gate that ends inside the file.
 
 A pulse is a clk level shorter than 20 ns that follows at least 20 ns of the other level, and its width is taken between clk's 50 % crossings. The file must hold the pulses of one sweep, 27 high and 27 low (the coarse sweep) or 41 of one level (a fine sweep), and must go on for at least 20 ns after its last clk edge. Each coarse width must lie within 50 ps of its nominal width, and the fine widths must step by 1 ps to within 0.5 ps. pd must be low from the first rising clk edge on. At the start of each pulse the gates of the phase that is on must lie within 10 % of vdda of their on rails, and those of the other phase within 10 % of their off rails. The pulses of each level are numbered in time order, high_01 to low_27. `_on` is 1 when the pulse's phase (phase 1 for a high pulse, phase 2 for a low one) turned on between the pulse's first edge and the next pulse, and `_overlap_ns` is the longest overlap that starts in that span. A fine sweep must straddle a change of outcome: its shortest and its longest pulse must differ in whether their phase turned on or in whether the phases overlapped after them.
 
