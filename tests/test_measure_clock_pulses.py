@@ -199,8 +199,8 @@ def test_runt(waves, tmp_path, measure):
 
 def test_dip_of_a_gate_that_is_on(waves, tmp_path, measure):
     sweep = Sweep(0)
-    centre = sweep.turn_on("high", 10, "g1n")[0]
-    sweep.changes["g1n"] += [[centre + 3 * NS, 0.6, EDGE], [centre + 4 * NS, 1.0, EDGE]]
+    start = [pulse for pulse in sweep.pulses if pulse[0] == "low"][9][1]
+    sweep.changes["g1n"] += [[start - 5 * NS, 0.6, EDGE], [start - 4 * NS, 1.0, EDGE]]
     sweep.write(waves, tmp_path)
 
     result = measure("clock_pulses", tmp_path)
