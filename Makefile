@@ -77,18 +77,16 @@ sampling: netlist layout
 	$(SIM) sampling sampling_dc --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --samples 0 --out build/sampling -j 3
 	python3 doc/plots/held_error.py doc/held_error.png build/sampling/spec/sampling_dc/tt build/sampling/spec/sampling_dc/ff_cold
 
-# outside sign-off: single clk pulses on the extracted netlist, the coarse sweep at every corner, then
-# fine sweeps of 1 ps about each edge of the overlap windows of high pulses and about the width at
-# which a low pulse first turns phase 2 on, at tt and ff_cold; the centres are nominal source widths
+# single clk pulses on the extracted netlist, the coarse sweep at every corner, then the fine sweeps of
+# 1 ps across the width at which the arbiter resolves, high and low, at tt and ff_cold, as sign-off
+# runs them; the centres are nominal source widths, and windows.toml lists any overlap
 CLOCK_PULSES = $(SIM) clock_pulses --samples 0 -j 3
 clock-pulses: netlist layout benches/clock_pulses_stimulus.spice
 	$(CLOCK_PULSES) --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --at kind=0 --out build/clock_pulses/coarse
-	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.41e-9 --out build/clock_pulses/high_tt_first
-	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.54e-9 --out build/clock_pulses/high_tt_last
-	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.74e-9 --out build/clock_pulses/high_ff_cold_first
-	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.855e-9 --out build/clock_pulses/high_ff_cold_last
-	$(CLOCK_PULSES) --corner tt --at kind=2 --at centre=2.62e-9 --out build/clock_pulses/low_tt
-	$(CLOCK_PULSES) --corner ff_cold --at kind=2 --at centre=1.9e-9 --out build/clock_pulses/low_ff_cold
+	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.3713e-9 --out build/clock_pulses/high_tt
+	$(CLOCK_PULSES) --corner tt --at kind=2 --at centre=2.2848e-9 --out build/clock_pulses/low_tt
+	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.7224e-9 --out build/clock_pulses/high_ff_cold
+	$(CLOCK_PULSES) --corner ff_cold --at kind=2 --at centre=1.6667e-9 --out build/clock_pulses/low_ff_cold
 	python3 benches/clock_pulse_windows.py build/clock_pulses > build/clock_pulses/windows.toml
 	cat build/clock_pulses/windows.toml
 
