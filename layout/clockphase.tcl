@@ -56,7 +56,7 @@ set shifter_n_left -36.38
 set shifter_p_left [expr {$shifter_n_left + $shifter_width}]
 set sense_left [expr {$shifter_p_left + $shifter_width}]
 set shifter_top [expr {$shifter_bottom + $shifter_height}]
-set generator_width 74.92
+set generator_width 78.88
 set generator_height 18.5
 set generator_bottom [expr {$shifter_top + 2.8}]
 set generator_left [expr {-$generator_width / 2.0}]
@@ -134,22 +134,22 @@ both metal1 $vdd_strap_left [expr {$generator_top - 1.05}] $generator_left $gene
 both metal1 $vdd_strap_left [expr {$shifter_top - 0.6}] $vdd_strap_right $generator_top
 label_on vdd metal1 $vdd_strap_left [expr {$generator_top - 4.0}] $vdd_strap_right [expr {$generator_top - 2.0}]
 
-# drive: generator output down to both shifter inputs of its phase
-set drive_pad [expr {$generator_left + 2.89}]
+# drive: generator output over the sense route and down to both shifter inputs of its phase
+set drive_pad [expr {$generator_left + 34.57}]
 set shift_in 5.05
-set drive_track [expr {$shifter_top + 0.6}]
+set drive_track [expr {$shifter_top + 1.6}]
 both metal2 $drive_pad $drive_track [expr {$drive_pad + 0.5}] [expr {$generator_bottom + 0.1}]
-both metal2 $drive_pad $drive_track [expr {$shifter_p_left + $shift_in + 0.5}] [expr {$drive_track + 0.5}]
+both metal2 [expr {$shifter_n_left + $shift_in}] $drive_track [expr {$drive_pad + 0.5}] [expr {$drive_track + 0.5}]
 foreach left [list $shifter_n_left $shifter_p_left] {
     both metal2 [expr {$left + $shift_in}] [expr {$shifter_top - 0.2}] [expr {$left + $shift_in + 0.5}] [expr {$drive_track + 0.5}]
 }
 
 # d: down-shifter output up to the generator's sense input
 set sense_out [expr {$sense_left + 2.695}]
-set sense_pad [expr {$generator_left + 20.49}]
-set sense_track [expr {$shifter_top + 1.6}]
+set sense_pad [expr {$generator_left + 36.33}]
+set sense_track [expr {$shifter_top + 0.6}]
 both metal2 $sense_out [expr {$shifter_top - 0.2}] [expr {$sense_out + 0.5}] [expr {$sense_track + 0.5}]
-both metal2 $sense_pad $sense_track [expr {$sense_out + 0.5}] [expr {$sense_track + 0.5}]
+both metal2 $sense_out $sense_track [expr {$sense_pad + 0.5}] [expr {$sense_track + 0.5}]
 both metal2 $sense_pad $sense_track [expr {$sense_pad + 0.5}] [expr {$generator_bottom + 0.1}]
 
 # x: shifter outputs down to the buffer inputs, just under the shared vdda rail
@@ -197,8 +197,8 @@ label_on g1p metal2 [expr {$pmos_strap - 1.0}] 14.0 [expr {$pmos_strap + 1.0}] 1
 label_on g2p metal2 [expr {-$pmos_strap - 1.0}] 14.0 [expr {-$pmos_strap + 1.0}] 16.0
 label_on vin metal2 [expr {-$switch_outer}] 9.0 [expr {-$switch_outer + 1.2}] $switch_height
 label_on vout metal2 [expr {$switch_outer - 1.2}] 9.0 $switch_outer $switch_height
-label_on clk metal2 [expr {$generator_left + 35.01}] [expr {$generator_top - 0.5}] [expr {$generator_left + 35.51}] $generator_top
-label_on pd metal2 [expr {$generator_left + 20.93}] [expr {$generator_top - 0.5}] [expr {$generator_left + 21.43}] $generator_top
+label_on clk metal2 [expr {$generator_left + 16.53}] [expr {$generator_top - 0.5}] [expr {$generator_left + 17.03}] $generator_top
+label_on pd metal2 [expr {$generator_left + 2.45}] [expr {$generator_top - 0.5}] [expr {$generator_left + 2.95}] $generator_top
 set index 1
 foreach {name class} {clk input pd input vin inout vout inout vdd inout vdda inout vss inout} {
     findlabel $name

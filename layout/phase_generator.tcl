@@ -37,19 +37,28 @@ set ntap_cut {17.72 17.89}
 set nwell_box [list [expr {$p_bottom - 0.55}] 18.25]
 set cell_top 18.5
 
-# columns, left half first
-set left_start 2.7
-
 # track of each net, counted down from the top
 # clk_i has a track above clkb and one below it, because the transmission
-# gates take the two clocks in both orders on their P and N gates.
+# gates take the two clocks in both orders on their P and N gates; the lower
+# one runs through the whole cell and each half of the synchroniser has its
+# own upper one.
+# d2, arbiter1, arbiter2 and d1 lie on neighbouring tracks between pd and q1,
+# so that each arbiter node, and each d, has the mirror image of the other's
+# neighbours.
 array set track {
-    clk_i_hi 0  clkb 1  clk_i_lo 2  pd 3  en 5  d2 6  d1 7  pd_hold 8  c1 9  c2 10
-    r1 1  hold1 2  set1 3  high1 4  reset1 5  reset1_p 6
-    r2 1  hold2 2  set2 3  high2 4  reset2 5  reset2_p 6
-    m0a 4  s0a 4  m1a 4  s1a 4
-    m0b 11  q1 11  m1b 11  q2 11
-    m0c 12  s0c 12  m1c 12  s1c 12
+    reset1_p 0  arbiter1_pull 0  arbiter2_pull 0  reset2_p 0
+    pd 1
+    d2 2  enable2 2
+    s0c 3  arbiter1 3  high2 3  m1c 3
+    m0a 4  s0a 4  clk_ib 4  high1 4  arbiter2 4  m1a 4  s1a 4
+    clk_i_hi 5  enable1 5  d1 5  clk_i_hi_right 5  en 5
+    m0b 6  q1 6  m1b 6  q2 6
+    clkb 7
+    m0c 8  clk_i_lo 8  s1c 8
+    clk 9
+    pd_hold 10
+    reset1 11  hold1 11  grant1 11  grant2 11  hold2 11  reset2 11
+    arbiter1_foot 12  arbiter2_foot 12
 }
 
 proc um {value} {
@@ -122,46 +131,84 @@ proc device_cell {model w l} {
     return $device_cells($key)
 }
 
-# the column table of one phase, with the nets of the left one
-set phase_columns {
-    0  {XM72 4 vdd drive1 r1}          {XM73 2 vss drive1 r1}
-    1  {XM67 1 vdd c1 r1}              {XM68 0.5 vss c1 r1}
-    2  {XM63 1 hold1 vdd reset1}       {XM65 1 hold1 - reset1}
-    3  {XM64 1 vdd hold1 r1}           {XM66 1 - vss r1}
-    4  {XM59 1 r1 vdd set1}            {XM61 1 r1 - set1}
-    5  {XM60 1 vdd r1 hold1}           {XM62 1 - vss hold1}
-    6  {XM54 2 reset1 - clkb}          {XM56 1 reset1 - clkb}
-    7  {XM55 2 reset1_p reset1 high1}  {XM57 1 - vss high1}
-    8  {XM53 2 reset1_p vdd pd_hold}   {XM58 0.5 vss reset1 pd_hold}
-    9  {XM45 0.84 set1 vdd d2}         {XM49 1 set1 - d2}
-    10 {XM46 0.84 vdd set1 c2}         {XM50 1 - - c2}
-    11 {XM47 0.84 - vdd en}            {XM51 1 - - en}
-    12 {XM48 0.84 vdd set1 clk_i_hi}   {XM52 1 - vss clk_i_hi}
-    13 {XM43 0.84 vdd high1 d1}        {XM44 0.42 vss high1 d1}
-}
-set phase_jumpers {
-    p 6 7  p 10 11
-    n 2 3  n 4 5  n 6 7  n 9 10  n 10 11  n 11 12
-}
-
-set phase_two_names {
-    XM72 XM103 XM73 XM104 XM67 XM98 XM68 XM99
-    XM63 XM94 XM65 XM96 XM64 XM95 XM66 XM97 XM59 XM90 XM61 XM92 XM60 XM91 XM62 XM93
-    XM54 XM85 XM56 XM87 XM55 XM86 XM57 XM88 XM53 XM84 XM58 XM89
-    XM45 XM76 XM49 XM80 XM46 XM77 XM50 XM81 XM47 XM78 XM51 XM82 XM48 XM79 XM52 XM83
-    XM43 XM74 XM44 XM75
-    drive1 drive2 c1 c2 c2 c1 r1 r2 hold1 hold2 reset1_p reset2_p
-    reset1 reset2 set1 set2 high1 high2 d1 d2 d2 d1 clkb clk_i_lo clk_i_hi clkb
-}
+# left to right: one half of the synchroniser, phase 1, phase 2 and the other
+# half, each right-hand part drawn reflected; the arbiters meet on the centre
+# line, so that their cross-coupled nodes stay short
+set sync_count 13
+set phase_count 15
+set left_start 2.7
+set phase_start [expr {$left_start + $sync_count * $pitch}]
+set cell_width [expr {2 * ($phase_start + $phase_count * $pitch) - $lane_b}]
 
 proc phase_column_x {index} {
-    global left_start pitch
-    return [expr {$left_start + $index * $pitch}]
+    global phase_start pitch
+    return [expr {$phase_start + $index * $pitch}]
 }
 
-set middle_start [expr {[phase_column_x 13] + $pitch}]
+# the column table of one phase, with the nets of phase 1
+# the reset AOI takes clkb in phase 1 and clk_i in phase 2, while the set
+# enable takes clkb and clk, so its clock has a name of its own here
+set phase_columns {
+    0  {XM203 1.5 vdd - clkb}               {XM206 0.5 vss enable1 clkb}
+    1  {XM204 1.5 - - clk_ib}               {XM207 0.5 - vss clk_ib}
+    2  {XM205 1.5 - enable1 pd_hold}        {XM208 0.5 vss enable1 pd_hold}
+    3  {XM54 2 reset1 - clkb_reset}         {XM56 1 reset1 - clkb_reset}
+    4  {XM55 2 reset1_p reset1 high1}       {XM57 1 - vss high1}
+    5  {XM53 2 reset1_p vdd pd_hold}        {XM58 0.5 vss reset1 pd_hold}
+    6  {XM211 1 vdd - d2}                   {XM214 1.5 arbiter1 - d2}
+    7  {XM212 1 arbiter1_pull vdd enable1}  {XM215 1.5 - arbiter1_foot enable1}
+    8  {XM210 2 vdd arbiter1 reset1}        {XM217 1 - - reset1}
+    9  {XM213 1 arbiter1_pull arbiter1 hold1} {XM216 1 - arbiter1 hold1}
+    10 {XM219 1 vdd hold1 arbiter1}         {XM220 0.5 vss hold1 arbiter1}
+    11 {XM223 4 vdd drive1 grant1}          {XM224 2 vss drive1 grant1}
+    12 {XM43 0.84 vdd high1 d1}             {XM44 0.42 vss high1 d1}
+    13 {XM209 2 vdd arbiter1 arbiter2}      {XM218 2 arbiter1_foot vss arbiter2}
+    14 {XM221 2 grant1 arbiter2 arbiter1}   {XM222 1.5 grant1 vss arbiter1}
+}
+set phase_jumpers {
+    p 0 1  p 1 2  p 3 4  p 6 7
+    n 0 1  n 3 4  n 6 7  n 7 8  n 8 9
+}
+set drive_column 11
+set sense_column 12
 
-set middle_columns {
+set phase_one_names {clkb_reset clkb}
+set phase_two_names {
+    XM203 XM225 XM206 XM228 XM204 XM226 XM207 XM229 XM205 XM227 XM208 XM230
+    XM54 XM85 XM56 XM87 XM55 XM86 XM57 XM88 XM53 XM84 XM58 XM89
+    XM211 XM233 XM214 XM236 XM212 XM234 XM215 XM237 XM210 XM232 XM217 XM239
+    XM213 XM235 XM216 XM238 XM219 XM241 XM220 XM242 XM223 XM245 XM224 XM246
+    XM43 XM74 XM44 XM75 XM209 XM231 XM218 XM240 XM221 XM243 XM222 XM244
+    clkb clk clk_ib clk_i_lo clkb_reset clk_i_lo
+    enable1 enable2 reset1 reset2 reset1_p reset2_p high1 high2 hold1 hold2
+    arbiter1 arbiter2 arbiter2 arbiter1 arbiter1_pull arbiter2_pull arbiter1_foot arbiter2_foot
+    grant1 grant2 drive1 drive2 d1 d2 d2 d1
+}
+
+# each word of a column table that the map names is replaced by its image
+proc rename {columns names} {
+    set result {}
+    foreach item $columns {
+        set renamed {}
+        foreach word $item {
+            if {[dict exists $names $word]} {
+                lappend renamed [dict get $names $word]
+            } else {
+                lappend renamed $word
+            }
+        }
+        if {[llength $item] > 1} {
+            lappend result $renamed
+        } else {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# synchroniser halves: the first flop and the clock buffers on the left, the
+# second flop and the pd_hold gate on the right
+set sync_left_columns {
     {XM6 0.42 pd m0a clk_i_hi}         {XM5 0.42 pd m0a clkb}
     {XM105 0.84 vdd - pd}              {XM106 0.42 vss m0b pd}
     {XM7 0.84 - m0b m0a}               {XM8 0.42 vss m0b m0a}
@@ -174,27 +221,32 @@ set middle_columns {
     {XM20 0.42 s0c s0a clk_i_hi}       {XM19 0.42 s0c s0a clkb}
     {XM1 2 vdd clkb clk}               {XM2 1 vss clkb clk}
     {XM3 2 vdd clk_i_hi+clk_i_lo clkb} {XM4 1 vss clk_i_hi+clk_i_lo clkb}
-    {XM22 0.42 q1 m1a clk_i_hi}        {XM21 0.42 q1 m1a clkb}
-    {XM109 0.84 vdd - pd}              {XM110 0.42 vss m1b pd}
-    {XM23 0.84 - m1b m1a}              {XM24 0.42 vss m1b m1a}
-    {XM25 0.84 vdd m1c m1b}            {XM26 0.42 vss m1c m1b}
-    {XM28 0.42 m1c m1a clkb}           {XM27 0.42 m1c m1a clk_i_lo}
-    {XM30 0.42 m1b s1a clkb}           {XM29 0.42 m1b s1a clk_i_lo}
-    {XM31 0.84 vdd q2 s1a}             {XM32 0.42 vss q2 s1a}
-    {XM111 0.84 vdd - pd}              {XM112 0.42 vss s1c pd}
-    {XM33 0.84 - s1c q2}               {XM34 0.42 vss s1c q2}
-    {XM36 0.42 s1c s1a clk_i_hi}       {XM35 0.42 s1c s1a clkb}
-    {XM37 2 vdd - pd}                  {XM39 0.5 vss en pd}
-    {XM38 2 - en q2}                   {XM40 0.5 - vss q2}
-    {XM41 1 vdd pd_hold en}            {XM42 0.5 vss pd_hold en}
+    {XM201 1 vdd clk_ib clk_i_lo}      {XM202 0.5 vss clk_ib clk_i_lo}
 }
-set middle_jumpers {
-    p 1 2  p 7 8  p 13 14  p 19 20  p 22 23
-    n 22 23
+set sync_left_jumpers {
+    p 1 2  p 7 8
 }
 
-set last_middle [expr {$middle_start + ([llength $middle_columns] / 2 - 1) * $pitch}]
-set cell_width [expr {$last_middle + 2.2 + [phase_column_x 13]}]
+# drawn reflected, outer column first
+set sync_right_columns {
+    {XM41 1 pd_hold vdd en}            {XM42 0.5 pd_hold vss en}
+    {XM38 2 en - q2}                   {XM40 0.5 vss - q2}
+    {XM37 2 - vdd pd}                  {XM39 0.5 en vss pd}
+    {XM36 0.42 s1a s1c clk_i_hi_right} {XM35 0.42 s1a s1c clkb}
+    {XM33 0.84 s1c - q2}               {XM34 0.42 s1c vss q2}
+    {XM111 0.84 - vdd pd}              {XM112 0.42 s1c vss pd}
+    {XM31 0.84 q2 vdd s1a}             {XM32 0.42 q2 vss s1a}
+    {XM30 0.42 s1a m1b clkb}           {XM29 0.42 s1a m1b clk_i_lo}
+    {XM28 0.42 m1a m1c clkb}           {XM27 0.42 m1a m1c clk_i_lo}
+    {XM25 0.84 m1c vdd m1b}            {XM26 0.42 m1c vss m1b}
+    {XM23 0.84 m1b - m1a}              {XM24 0.42 m1b vss m1a}
+    {XM109 0.84 - vdd pd}              {XM110 0.42 m1b vss pd}
+    {XM22 0.42 m1a q1 clk_i_hi_right}  {XM21 0.42 m1a q1 clkb}
+}
+set sync_right_jumpers {
+    p 1 2  p 4 5  p 10 11
+    n 1 2
+}
 
 # one lane, P terminal above and N terminal below
 proc lane {x p_net p_kind n_net n_kind} {
@@ -285,9 +337,28 @@ proc jumper {row x1 x2} {
     rect metal1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] [expr {$y1 + 0.23}]
 }
 
-proc phase {} {
-    global phase_columns phase_jumpers lane_b
-    foreach {index p n} $phase_columns {
+# two tracks of one net tied on a lane that is free between the rows
+proc joint {x upper lower} {
+    wire $x [track_y $upper] [track_y $lower]
+    tap_via $upper $x
+    tap_via $lower $x
+}
+
+proc draw_columns {columns jumpers start} {
+    global pitch lane_b
+    set x $start
+    foreach {p n} $columns {
+        column $x $p $n
+        set x [expr {$x + $pitch}]
+    }
+    foreach {row from to} $jumpers {
+        jumper $row [expr {$start + $from * $pitch + $lane_b}] [expr {$start + $to * $pitch}]
+    }
+}
+
+proc phase {columns} {
+    global phase_jumpers lane_b
+    foreach {index p n} $columns {
         column [phase_column_x $index] $p $n
     }
     foreach {row from to} $phase_jumpers {
@@ -297,13 +368,10 @@ proc phase {} {
 
 # device cells
 foreach {index p n} $phase_columns {
-    foreach d [list $p $n] model {pfet nfet} {
-        if {[llength $d]} {
-            device_cell $model [lindex $d 1] 0.15
-        }
-    }
+    device_cell pfet [lindex $p 1] 0.15
+    device_cell nfet [lindex $n 1] 0.15
 }
-foreach {p n} $middle_columns {
+foreach {p n} [concat $sync_left_columns $sync_right_columns] {
     device_cell pfet [lindex $p 1] 0.15
     device_cell nfet [lindex $n 1] 0.15
 }
@@ -313,22 +381,17 @@ box 0 0 0 0
 
 # both phases, the second reflected
 set mirror 0
-phase
-
+phase [rename $phase_columns $phase_one_names]
 set mirror 1
-set phase_columns [string map $phase_two_names $phase_columns]
-phase
+phase [rename $phase_columns $phase_two_names]
 set mirror 0
 
-# synchroniser around the clock buffers, then en and pd_hold
-set x $middle_start
-foreach {p n} $middle_columns {
-    column $x $p $n
-    set x [expr {$x + $pitch}]
-}
-foreach {row from to} $middle_jumpers {
-    jumper $row [expr {$middle_start + $from * $pitch + $lane_b}] [expr {$middle_start + $to * $pitch}]
-}
+# synchroniser halves
+draw_columns $sync_left_columns $sync_left_jumpers $left_start
+set mirror 1
+draw_columns $sync_right_columns $sync_right_jumpers $left_start
+joint [expr {$left_start + 11 * $pitch + $lane_b}] clk_i_hi_right clk_i_lo
+set mirror 0
 
 # tracks
 foreach net [array names taps] {
@@ -379,23 +442,23 @@ proc port_pad {name index class x y1 y2 pad_y1 pad_y2} {
     port use signal
 }
 
-set clk_x [expr {$middle_start + 10 * $pitch + $lane_g}]
+set clk_x [expr {$left_start + 10 * $pitch + $lane_g}]
 wire $clk_x $p_gate $port_via_high
 via1 $clk_x $port_via_high
 port_pad clk 1 input $clk_x [expr {$port_via_high - 0.16}] $cell_top [expr {$cell_top - 0.5}] $cell_top
 
-set pd_x $middle_start
+set pd_x $left_start
 wire $pd_x $p_bottom $port_via_high
 via1 $pd_x $port_via_high
 port_pad pd 2 input $pd_x [expr {$port_via_high - 0.16}] $cell_top [expr {$cell_top - 0.5}] $cell_top
 
 foreach mirror {0 1} d {d1 d2} drive {drive1 drive2} {
-    set d_x [expr {[phase_column_x 13] + $lane_g}]
+    set d_x [expr {[phase_column_x $sense_column] + $lane_g}]
     wire $d_x $n_gate $port_via_low
     via1 $d_x $port_via_low
     port_pad $d [expr {3 + $mirror}] input $d_x 0 [expr {$port_via_low + 0.16}] 0 0.5
 
-    set drive_x [expr {[phase_column_x 0] + $lane_b}]
+    set drive_x [expr {[phase_column_x $drive_column] + $lane_b}]
     wire $drive_x $n_top $port_via_low
     via1 $drive_x $port_via_low
     port_pad $drive [expr {5 + $mirror}] output $drive_x 0 [expr {$port_via_low + 0.16}] 0 0.5
