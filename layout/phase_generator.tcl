@@ -40,24 +40,22 @@ set cell_top 18.5
 # track of each net, counted down from the top
 # clk_i has a track above clkb and one below it, because the transmission
 # gates take the two clocks in both orders on their P and N gates; the lower
-# one runs through the whole cell and each half of the synchroniser has its
-# own upper one.
-# d2, arbiter1, arbiter2 and d1 lie on neighbouring tracks between pd and q1,
-# so that each arbiter node, and each d, has the mirror image of the other's
-# neighbours.
+# one runs through the whole cell, and each synchroniser half has its own upper one.
+# the arbiter nodes lie between pd and q1, and d2 and d1 between q1 and pd_hold,
+# so that each net of a pair has the mirror image of the other's neighbours.
 array set track {
     reset1_p 0  arbiter1_pull 0  arbiter2_pull 0  reset2_p 0
     pd 1
-    d2 2  enable2 2
-    s0c 3  arbiter1 3  high2 3  m1c 3
-    m0a 4  s0a 4  clk_ib 4  high1 4  arbiter2 4  m1a 4  s1a 4
-    clk_i_hi 5  enable1 5  d1 5  clk_i_hi_right 5  en 5
-    m0b 6  q1 6  m1b 6  q2 6
-    clkb 7
-    m0c 8  clk_i_lo 8  s1c 8
-    clk 9
-    pd_hold 10
-    reset1 11  hold1 11  grant1 11  grant2 11  hold2 11  reset2 11
+    arbiter1 2  high2 2
+    high1 3  arbiter2 3  m1c 3  s1c 3
+    m0c 4  q1 4  m1b 4  q2 4
+    m0a 5  s0a 5  d2 5  reset2 5  m1a 5  s1a 5
+    clk_i_hi 6  clk_ib 6  reset1 6  d1 6  clk_i_hi_right 6  en 6
+    m0b 7  s0c 7  pd_hold 7
+    clkb 8
+    clk_i_lo 9
+    clk 10
+    enable1 11  hold1 11  grant1 11  grant2 11  hold2 11  enable2 11
     arbiter1_foot 12  arbiter2_foot 12
 }
 
@@ -73,6 +71,20 @@ proc track_y {net} {
 proc has_track {net} {
     global track
     return [info exists track($net)]
+}
+
+# a lane of either arbiter node runs on past its own track to the other node's,
+# so that the two nodes carry the same metal1 and cross the same tracks
+array set lane_partner {arbiter1 arbiter2 arbiter2 arbiter1}
+
+proc lane_end {net side} {
+    global lane_partner
+    set y [track_y $net]
+    if {[info exists lane_partner($net)]} {
+        set other [track_y $lane_partner($net)]
+        set y [expr {$side eq "p" ? min($y, $other) : max($y, $other)}]
+    }
+    return $y
 }
 
 # every x below is drawn as given on the left and reflected on the right
@@ -264,11 +276,11 @@ proc lane {x p_net p_kind n_net n_kind} {
         return
     }
     if {$p_net ni {"" vdd vss -} && [has_track $p_net]} {
-        wire $x $p_y [track_y $p_net]
+        wire $x $p_y [lane_end $p_net p]
         tap_via $p_net $x
     }
     if {$n_net ni {"" vdd vss -} && [has_track $n_net]} {
-        wire $x $n_y [track_y $n_net]
+        wire $x $n_y [lane_end $n_net n]
         tap_via $n_net $x
     }
     if {$p_net ni {"" vdd vss -} && $n_net ni {"" vdd vss -} && $p_net ne $n_net} {
