@@ -197,25 +197,17 @@ set phase_two_names {
     grant1 grant2 drive1 drive2 d1 d2 d2 d1
 }
 
-# each word of a column table that the map names is replaced by its image
+# a column table with each word that the map names replaced by its image
 proc rename {columns names} {
-    set result {}
-    foreach item $columns {
-        set renamed {}
-        foreach word $item {
+    lmap item $columns {
+        lmap word $item {
             if {[dict exists $names $word]} {
-                lappend renamed [dict get $names $word]
+                dict get $names $word
             } else {
-                lappend renamed $word
+                set word
             }
         }
-        if {[llength $item] > 1} {
-            lappend result $renamed
-        } else {
-            lappend result $item
-        }
     }
-    return $result
 }
 
 # synchroniser halves: the first flop and the clock buffers on the left, the
