@@ -10,7 +10,9 @@ from measure.clock_pulses import COARSE_WIDTHS, FINE_OFFSETS, FINE_STEP, KINDS, 
 NS = 1e-9
 PERIOD = 25.0
 START = 5.0
-EDGE = 0.2
+# 100 ps source edges, because a 0.2 ns pulse with the 200 ps edges of the other benches does not
+# reach clk through the core inverter at ss_cold
+EDGE = 0.1
 PREAMBLE = 3
 SETTLE_NS = SETTLE / NS
 

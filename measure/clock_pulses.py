@@ -35,7 +35,8 @@ LISTED_WIDTHS = {0: COARSE_WIDTHS, 3: SHORT_WIDTHS}
 
 SETTLED = 20 * NS
 ONSET = 0.15
-COARSE_TOLERANCE = 50 * PS
+# the core inverter that drives clk narrows a 0.2 ns high pulse by up to 85 ps at ss_cold
+COARSE_TOLERANCE = 100 * PS
 FINE_TOLERANCE = 0.5 * PS
 
 # the phase that a pulse of each level turns on, and the one that is on before it
@@ -154,6 +155,9 @@ def check_widths(waveform, kind, pulses):
                         f"{waveform.path}: {level} pulse {number} is {pulse.width / NS:.4f} ns wide at clk, "
                         f"not {nominal / NS:.4g} ns"
                     )
+            widths = [pulse.width for pulse in chosen]
+            if any(later <= earlier for earlier, later in zip(widths, widths[1:])):
+                raise MeasureError(f"{waveform.path}: the {level} pulses do not widen in the order of the sweep")
         elif chosen:
             steps = np.diff([pulse.width for pulse in chosen]) / np.diff(FINE_OFFSETS)
             wrong = np.flatnonzero(np.abs(steps - FINE_STEP) > FINE_TOLERANCE)
