@@ -83,10 +83,10 @@ sampling: netlist layout
 CLOCK_PULSES = $(SIM) clock_pulses --samples 0 -j 3
 clock-pulses: netlist layout benches/clock_pulses_stimulus.spice
 	$(CLOCK_PULSES) --corner tt,ss_hot,ss_cold,ff_cold,fs_cold --at kind=0 --out build/clock_pulses/coarse
-	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.3713e-9 --out build/clock_pulses/high_tt
-	$(CLOCK_PULSES) --corner tt --at kind=2 --at centre=2.2848e-9 --out build/clock_pulses/low_tt
-	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.7224e-9 --out build/clock_pulses/high_ff_cold
-	$(CLOCK_PULSES) --corner ff_cold --at kind=2 --at centre=1.6667e-9 --out build/clock_pulses/low_ff_cold
+	$(CLOCK_PULSES) --corner tt --at kind=1 --at centre=2.345e-9 --out build/clock_pulses/high_tt
+	$(CLOCK_PULSES) --corner tt --at kind=2 --at centre=2.285e-9 --out build/clock_pulses/low_tt
+	$(CLOCK_PULSES) --corner ff_cold --at kind=1 --at centre=1.715e-9 --out build/clock_pulses/high_ff_cold
+	$(CLOCK_PULSES) --corner ff_cold --at kind=2 --at centre=1.665e-9 --out build/clock_pulses/low_ff_cold
 	python3 benches/clock_pulse_windows.py build/clock_pulses > build/clock_pulses/windows.toml
 	cat build/clock_pulses/windows.toml
 
