@@ -138,3 +138,70 @@ def test_generator_fails_on_a_garbled_extraction(tmp_path):
     assert done.returncode == 1
     assert "3.1q" in done.stderr
     assert not (tmp_path / "wired.spice").exists()
+
+
+def test_extracted_instance_keeps_its_devices_and_inner_wiring():
+    text = wiring.extracted_instance(CASES / "wiring_top" / "extracted.spice", "pair", "xsecond",
+                                     CASES / "wiring_leaf" / "stage.spice", CASES / "wiring_top" / "top.spice")
+
+    assert text.splitlines() == [
+        ".subckt stage__xsecond a y vdd vss",
+        "X5 mid a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+        "X6 mid a vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+        "X7 y mid vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+        "X8 y mid vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+        "X9 quiet y vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+        "C4 mid vdd 0.9f",
+        ".ends stage__xsecond",
+    ]
+
+
+def test_extracted_instance_takes_outside_wiring_to_ground(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    text = (CASES / "wiring_top" / "extracted.spice").read_text()
+    extracted.write_text(text.replace("C5 y vss 3e-15", "C5 y vss 3e-15\nC6 xsecond_mid xfirst_mid 0.4f"))
+
+    text = wiring.extracted_instance(extracted, "pair", "xsecond", CASES / "wiring_leaf" / "stage.spice",
+                                     CASES / "wiring_top" / "top.spice")
+
+    assert "cwire_mid mid vss 4e-16" in text.splitlines()
+
+
+def test_extracted_instance_refuses_an_undrawn_net(tmp_path):
+    leaf = tmp_path / "stage.spice"
+    leaf.write_text((CASES / "wiring_leaf" / "stage.spice").read_text().replace(".ends", "XM6 spare y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends"))
+
+    with pytest.raises(MeasureError, match="no extracted wiring for xsecond: spare"):
+        wiring.extracted_instance(CASES / "wiring_top" / "extracted.spice", "pair", "xsecond", leaf,
+                                  CASES / "wiring_top" / "top.spice")
+
+
+def test_cut_moves_the_loads_and_wiring_off_the_drivers():
+    text = wiring.cut(CASES / "wiring_top" / "extracted.spice", "pair", {"mid": "heard"})
+
+    lines = text.splitlines()
+    assert lines[0] == ".subckt pair_cut a y vdd vss heard mid"
+    assert lines[-1] == ".ends pair_cut"
+    assert lines[3].startswith("X2 mid xfirst_mid vdd vdd ")
+    assert lines[5].startswith("X4 xfirst_quiet heard vss vss ")
+    assert lines[6].startswith("X5 xsecond_mid heard vdd vdd ")
+    assert "C1 heard vss 2.5f" in lines
+    assert "C2 heard y 0.5f" in lines
+
+
+def test_cut_refuses_a_net_without_loads():
+    with pytest.raises(MeasureError, match="1 drivers and 0 loads"):
+        wiring.cut(CASES / "wiring_top" / "extracted.spice", "pair", {"xfirst_quiet": "heard"})
+    with pytest.raises(MeasureError, match="already a port"):
+        wiring.cut(CASES / "wiring_top" / "extracted.spice", "pair", {"a": "heard"})
+
+
+def test_replaced_instance_draws_the_cell_from_its_schematic():
+    text = wiring.replaced_instance(CASES / "wiring_top" / "extracted.spice", "pair", "xsecond",
+                                    CASES / "wiring_top" / "top.spice")
+
+    lines = text.splitlines()
+    assert lines[:2] == [".subckt pair a y vdd vss", "xsecond mid y vdd vss stage"]
+    assert not any(line.split()[0] in ("X5", "X6", "X7", "X8", "X9", "C4") for line in lines[2:-1])
+    assert "C2 mid y 0.5f" in lines
+    assert lines[-1] == ".ends pair"
