@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import anchored, loop, model, wiring  # noqa: E402
+from measure import anchored, loop, model, races, wiring  # noqa: E402
 from measure.crossings import crossings  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.waveform import read  # noqa: E402
@@ -19,8 +19,10 @@ MODEL_CYCLES = 8
 # the whole-circuit deck releases pd before its first rising edge, the model's testbench one period later
 CIRCUIT_SKIP = 2
 MODEL_SKIP = 3
-TOP_NETS = ("clk", "pd", "d1", "d2", "drive1", "drive2", "x1n", "x1p", "x2n", "x2p",
-            "g1n", "g1p", "g2n", "g2p", "vin", "vout", "vsamp")
+GENERATOR = "xgenerator"
+# the generator's sensing inputs, which the block deck cuts from the down-shifters that drive them
+SPLITS = {"d1": "sense1", "d2": "sense2"}
+WIRES = ("clk", "pd", "d1", "d2", "drive1", "drive2")
 
 
 def environment(name):
@@ -30,22 +32,45 @@ def environment(name):
     return value
 
 
-def write_wiring(directory, netlist):
+def write_cells(directory, netlist, schematic_generator):
+    """The cut top and the generator alone, with the kind of generator and each deck's path to its nets.
+    The generator is the drawn one unless it is taken from its schematic, with no wiring of its own."""
+    top = ROOT / "spice" / "clockphase.spice"
+    leaves = ROOT / "build" / "netlist"
+    _, _, nets = wiring.subcircuit(leaves / "phase_generator.spice", "phase_generator")
+    kind = loop.kind_of(nets)
     capacitance = wiring.net_capacitance(netlist)
-    missing = [net for net in TOP_NETS if net not in capacitance]
+    missing = [net for net in WIRES if net not in capacitance]
     if missing:
         raise MeasureError(f"{netlist}: no net {', '.join(missing)}")
-    lines = [f".param wire_{net}={capacitance[net]:.6g}" for net in TOP_NETS]
-    leaves = wiring.leaf_instances(ROOT / "spice" / "clockphase.spice", "clockphase")
-    lines.extend(wiring.leaf_copies(leaves, ROOT / "build" / "netlist", capacitance))
-    path = directory / "wiring.spice"
+
+    lines = [f".param wire_{net}={capacitance[net]:.6g}" for net in WIRES]
+    cells = ["level_shifter", "down_shifter", "phase_generator"]
+    lines += [(leaves / f"{cell}.spice").read_text() for cell in cells]
+    if schematic_generator:
+        drawn = directory / "drawn.spice"
+        drawn.write_text(wiring.replaced_instance(netlist, "clockphase", GENERATOR, top))
+        ports = "clk pd d1 d2 drive1 drive2 vdd vss"
+        alone = f".subckt phase_generator__xgenerator {ports}\nxgenerator {ports} phase_generator\n.ends\n"
+        paths = ("xdut.xgenerator.", "xgenerator.xgenerator.")
+    else:
+        drawn = Path(netlist)
+        alone = wiring.extracted_instance(netlist, "clockphase", GENERATOR, leaves / "phase_generator.spice", top)
+        paths = ("xdut.xgenerator_", "xgenerator.")
+    lines += [wiring.cut(drawn, "clockphase", SPLITS), alone]
+    path = directory / "cells_cut.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return kind, path, paths
 
 
-def deck(template, directory, includes, parameters=()):
+def deck(template, directory, includes, parameters=(), probes=None):
     # ngspice keeps the last value of a parameter, so the corner's and the run's own come after the deck's
     text = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT))
+    if probes is not None:
+        kind, path = probes
+        saves, lets = loop.probe_lines(kind, path)
+        text = text.replace("$GENERATOR_SAVES", "\n".join(saves)).replace("$GENERATOR_PROBES", "\n".join(lets))
+        text = text.replace("$GENERATOR_COLUMNS", " ".join(kind.columns))
     title, _, body = text.partition("\n")
     lines = body.splitlines()
     if ".control" not in lines:
@@ -70,6 +95,34 @@ def simulate(path, output):
         raise MeasureError(f"ngspice failed on {path} (exit {status}); see {log}")
 
 
+def run_races(directory, header, cells, kind, path, high, low, name):
+    schedule, turn = races.schedule(high, low)
+    stimulus = directory / f"{name}.spice"
+    stimulus.write_text(races.stimulus(schedule, turn))
+    latch = deck("model_latch.sp", directory, [header, cells, stimulus], probes=(kind, path))
+    renamed = latch.with_name(f"{name}.sp")
+    renamed.write_text(latch.read_text().replace("races.txt", f"{name}.txt"))
+    latch.unlink()
+    simulate(renamed, directory / f"{name}.txt")
+    waveform = read(directory / f"{name}.txt", ("clk", "vdd", "sense1", "sense2") + kind.columns)
+    return races.outcomes(waveform, schedule, kind.name)
+
+
+def block_delays(directory, header, netlist, schematic_generator):
+    """Every delay of the model: the loop on the cut top, and the latches on the generator alone, whose
+    thresholds a coarse pass of races finds and a fine pass narrows."""
+    kind, cells, (top_path, alone_path) = write_cells(directory, netlist, schematic_generator)
+    blocks = deck("model_blocks.sp", directory, [header, cells], probes=(kind, top_path))
+    simulate(blocks, directory / "blocks.txt")
+    parameters = loop.delays(read(directory / "blocks.txt", loop.columns(kind)), kind)
+
+    coarse = run_races(directory, header, cells, kind, alone_path, races.COARSE, races.COARSE, "races_coarse")
+    high, low = races.brackets(coarse, kind.name)
+    fine = run_races(directory, header, cells, kind, alone_path, high, low, "races_fine")
+    parameters.update(races.race_delays(coarse + fine, kind.name))
+    return kind, parameters
+
+
 def check_duty(waveform, duty):
     clock = crossings(waveform.time, waveform["clk"], 0.5 * waveform["vdd"])
     rises, falls = clock.rising(), clock.falling()
@@ -82,6 +135,9 @@ def check_duty(waveform, duty):
 def main():
     parser = argparse.ArgumentParser(description="block delays, the model and the whole circuit")
     parser.add_argument("--model-only", action="store_true", help="skip the whole-circuit runs")
+    parser.add_argument("--delays-only", action="store_true", help="measure the delays and run no model")
+    parser.add_argument("--schematic-generator", action="store_true",
+                        help="take the phase generator from its schematic, for one that is not drawn yet")
     arguments = parser.parse_args()
 
     directory = Path(environment("SIGNOFF_DIR"))
@@ -89,15 +145,21 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     (directory / ".spiceinit").write_text("set num_threads=1\n")
 
-    # block delays from the extracted wiring
-    wires = write_wiring(directory, netlist)
-    blocks = deck("model_blocks.sp", directory, [header, wires])
-    simulate(blocks, directory / "blocks.txt")
-    parameters = loop.delays(read(directory / "blocks.txt", loop.COLUMNS))
+    # block delays from the extracted top
+    kind, parameters = block_delays(directory, header, netlist, arguments.schematic_generator)
     parameters["vdd"] = float(environment("SIGNOFF_VDD"))
     parameters["vdda"] = float(environment("SIGNOFF_VDDA"))
     (directory / "parameters.json").write_text(
         json.dumps({"corner": environment("SIGNOFF_CORNER"), "parameters": parameters}, indent=1) + "\n")
+    if arguments.delays_only:
+        for name, value in parameters.items():
+            if name.endswith("_ps"):
+                print(f"{name} = {value:.6g}")
+        return 0
+    try:
+        model.check_parameters(parameters)
+    except MeasureError as error:
+        raise MeasureError(f"the delays of the {kind.name} generator do not fit the model: {error}") from None
 
     # the model at the same points
     modelled = {}

@@ -1,11 +1,12 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from .crossings import FALLING, RISING, crossings
 from .errors import MeasureError
 
-CORE = ("clk", "pd", "clock", "request1", "request2", "sense1", "sense2", "d1", "d2", "drive1", "drive2")
+CORE = ("clk", "pd", "sense1", "sense2", "d1", "d2", "drive1", "drive2")
 ANALOG = ("x1n", "x1p", "x2n", "x2p", "g1n", "g1p", "g2n", "g2p")
-COLUMNS = ("vdd", "vdda") + CORE + ANALOG
 
 # the deck's clock edges: steady handovers at the third falling and fourth rising edge, and a late
 # own gate after the fourth falling and fifth rising edge
@@ -13,13 +14,66 @@ STEADY_FALL, STEADY_RISE = 2, 3
 LATE_FALL, LATE_RISE = 3, 4
 
 
+@dataclass
+class Kind:
+    """A phase generator's inner nodes, each a column of the block decks with the expression that
+    gives it from the generator's nets; every column rises as its stage turns on."""
+
+    name: str
+    marks: tuple
+    probes: dict
+
+    @property
+    def columns(self):
+        return tuple(self.probes)
+
+
+# the arbiter nodes are low for a granted request and the nand latch's set nodes low while they set,
+# so both are written inverted
+KINDS = (
+    Kind("arbiter", ("arbiter1", "arbiter2", "enable1", "enable2", "clk_ib"), {
+        "clock_inverted": "clkb", "clock_buffered": "clk_i", "clock_reinverted": "clk_ib",
+        "enable1": "enable1", "enable2": "enable2", "request1": "-arbiter1", "request2": "-arbiter2",
+    }),
+    Kind("nand_latch", ("set1", "set2", "c1", "c2", "r1", "r2"), {
+        "clock_inverted": "clkb", "clock_buffered": "clk_i", "set1": "-set1", "set2": "-set2",
+        "request1": "r1", "request2": "r2", "cross1": "c1", "cross2": "c2",
+    }),
+)
+
+
+def kind_of(nets):
+    """The kind of phase generator whose schematic has these inner nets."""
+    found = [kind for kind in KINDS if set(kind.marks) <= set(nets)]
+    if len(found) != 1:
+        raise MeasureError(f"a phase generator with the nets {', '.join(sorted(nets))} is of no known kind")
+    return found[0]
+
+
+def probe_lines(kind, path):
+    """The deck's save lines and the control lines that write each column of a kind, from the nets
+    under the instance path (xdut.xgenerator_ in the extracted top, xgenerator. in a subcircuit)."""
+    saves = []
+    lets = []
+    for column, net in kind.probes.items():
+        inverted = net.startswith("-")
+        node = f"v({path}{net.lstrip('-')})"
+        saves.append(f".save {node}")
+        lets.append(f"let {column} = {'v(vdd) - ' if inverted else ''}{node}")
+    return saves, lets
+
+
+def columns(kind):
+    return ("vdd", "vdda") + CORE + ANALOG + kind.columns
+
+
 class Edges:
     def __init__(self, waveform):
         self.waveform = waveform
         core = 0.5 * float(np.median(waveform["vdd"]))
         analog = 0.5 * float(np.median(waveform["vdda"]))
-        self.levels = {name: analog for name in ANALOG}
-        self.levels.update({name: core for name in CORE})
+        names = [name for name in waveform.names if name not in ("time", "vdd", "vdda")]
+        self.levels = {name: analog if name in ANALOG else core for name in names}
         self.found = {
             name: crossings(waveform.time, waveform[name], level) for name, level in self.levels.items()
         }
@@ -79,41 +133,81 @@ def _path(edges, figures, phase, start, turn_on):
     figures[prefix + ("sense_fall_ps" if turn_on else "sense_rise_ps")] = sensed_time - gn_time
 
 
-def delays(waveform):
+def _clocks(edges, seconds, kind, edge, direction):
+    # each clock node is the inverse of the one before it, named by its own edge
+    word = {RISING: "rise", FALLING: "fall"}
+    inverted = edges.after("clock_inverted", -direction, edge)
+    seconds[f"clock_inverted_{word[-direction]}_ps"] = inverted - edge
+    buffered = edges.after("clock_buffered", direction, inverted)
+    seconds[f"clock_buffered_{word[direction]}_ps"] = buffered - inverted
+    if kind.name == "arbiter":
+        reinverted = edges.after("clock_reinverted", -direction, buffered)
+        seconds[f"clock_reinverted_{word[-direction]}_ps"] = reinverted - buffered
+        return inverted, buffered, reinverted
+    return inverted, buffered, None
+
+
+def _set(edges, seconds, kind, phase, seen):
+    """The request made after the other gate is seen low, through the set node where there is one."""
+    request = f"request{phase}"
+    if kind.name == "arbiter":
+        made = edges.after(request, RISING, seen)
+        seconds[f"phase{phase}_latch_set_ps"] = made - seen
+        return made
+    asserted = edges.after(f"set{phase}", RISING, seen)
+    seconds[f"phase{phase}_set_sense_ps"] = asserted - seen
+    made = edges.after(request, RISING, asserted)
+    seconds[f"phase{phase}_latch_flip_ps"] = made - asserted
+    crossed = edges.after(f"cross{phase}", FALLING, made)
+    seconds[f"phase{phase}_cross_fall_ps"] = crossed - made
+    return made
+
+
+def _withdrawn(edges, seconds, kind, phase, clock):
+    withdrawn = edges.after(f"request{phase}", FALLING, clock)
+    seconds[f"phase{phase}_latch_reset_ps"] = withdrawn - clock
+    if kind.name == "nand_latch":
+        crossed = edges.after(f"cross{phase}", RISING, withdrawn)
+        seconds[f"phase{phase}_cross_rise_ps"] = crossed - withdrawn
+    return withdrawn
+
+
+def delays(waveform, kind):
     """The model's loop delays in ps, from the block deck with the loop cut at the sensing inputs."""
     edges = Edges(waveform)
     seconds = {}
 
-    # phase 1 off and phase 2 on, at a falling clk edge
+    # phase 1 off and phase 2 on at a falling clk edge; request 1 is reset on the inverted clock
     fall = edges.nth("clk", FALLING, STEADY_FALL)
-    clock = edges.after("clock", FALLING, fall)
-    seconds["clock_fall_ps"] = clock - fall
-    withdrawn = edges.after("request1", FALLING, clock)
-    seconds["phase1_latch_reset_ps"] = withdrawn - clock
+    inverted, buffered, _ = _clocks(edges, seconds, kind, fall, FALLING)
+    withdrawn = _withdrawn(edges, seconds, kind, 1, inverted)
     _path(edges, seconds, 1, withdrawn, turn_on=False)
     seen = edges.after("sense1", RISING, fall)
-    made = edges.after("request2", RISING, seen)
-    seconds["phase2_latch_set_ps"] = made - seen
+    made = _set(edges, seconds, kind, 2, seen)
     _path(edges, seconds, 2, made, turn_on=True)
+    if kind.name == "arbiter":
+        seconds["phase1_enable_close_ps"] = edges.after("enable1", FALLING, inverted) - inverted
+        seconds["phase2_enable_open_ps"] = edges.after("enable2", RISING, buffered) - buffered
 
-    # phase 2 off and phase 1 on, at a rising clk edge
+    # phase 2 off and phase 1 on at a rising clk edge; request 2 is reset on the buffered clock
     rise = edges.nth("clk", RISING, STEADY_RISE)
     if rise < fall:
         raise MeasureError(f"{waveform.path}: the steady rising clk edge comes before the falling one")
-    clock = edges.after("clock", RISING, rise)
-    seconds["clock_rise_ps"] = clock - rise
-    withdrawn = edges.after("request2", FALLING, clock)
-    seconds["phase2_latch_reset_ps"] = withdrawn - clock
+    inverted, buffered, reinverted = _clocks(edges, seconds, kind, rise, RISING)
+    withdrawn = _withdrawn(edges, seconds, kind, 2, buffered)
     _path(edges, seconds, 2, withdrawn, turn_on=False)
     seen = edges.after("sense2", RISING, rise)
-    made = edges.after("request1", RISING, seen)
-    seconds["phase1_latch_set_ps"] = made - seen
+    made = _set(edges, seconds, kind, 1, seen)
     _path(edges, seconds, 1, made, turn_on=True)
+    if kind.name == "arbiter":
+        seconds["phase1_enable_open_ps"] = edges.after("enable1", RISING, reinverted) - reinverted
+        seconds["phase2_enable_close_ps"] = edges.after("enable2", FALLING, rise) - rise
 
     # own gate seen high only after the clock edge
     for phase, direction, index in ((1, FALLING, LATE_FALL), (2, RISING, LATE_RISE)):
         edge = edges.nth("clk", direction, index)
-        clock = edges.after("clock", direction, edge)
+        reset_clock = "clock_inverted" if phase == 1 else "clock_buffered"
+        clock = edges.after(reset_clock, RISING, edge)
         seen = edges.after(f"sense{phase}", FALLING, edge)
         if seen < clock:
             raise MeasureError(f"{waveform.path}: gate {phase} was seen high before the clock edge at {edge:.6g} s")
