@@ -110,16 +110,17 @@ def run_races(directory, header, cells, kind, path, high, low, name):
 
 def block_delays(directory, header, netlist, schematic_generator):
     """Every delay of the model: the loop on the cut top, and the latches on the generator alone, whose
-    thresholds a coarse pass of races finds and a fine pass narrows."""
+    thresholds a coarse pass of races finds and finer passes narrow."""
     kind, cells, (top_path, alone_path) = write_cells(directory, netlist, schematic_generator)
     blocks = deck("model_blocks.sp", directory, [header, cells], probes=(kind, top_path))
     simulate(blocks, directory / "blocks.txt")
     parameters = loop.delays(read(directory / "blocks.txt", loop.columns(kind)), kind)
 
-    coarse = run_races(directory, header, cells, kind, alone_path, races.COARSE, races.COARSE, "races_coarse")
-    high, low = races.brackets(coarse, kind.name)
-    fine = run_races(directory, header, cells, kind, alone_path, high, low, "races_fine")
-    parameters.update(races.race_delays(coarse + fine, kind.name))
+    found = run_races(directory, header, cells, kind, alone_path, races.COARSE, races.COARSE, "races_0")
+    for number, step in enumerate(races.STEPS, start=1):
+        high, low = races.brackets(found, kind.name, step)
+        found += run_races(directory, header, cells, kind, alone_path, high, low, f"races_{number}")
+    parameters.update(races.race_delays(found, kind.name))
     return kind, parameters
 
 

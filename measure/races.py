@@ -11,15 +11,16 @@ NS = 1e-9
 # to request 2 held with clk low, the state before each high race
 RELEASE = 1.0
 START = 26.0
-RACE = 8.5
+RACE = 10.5
 GATE_EDGE = 0.4
 CLOCK_EDGE = 0.2
-# in each race, times after the clk edge that starts it
+# in each race, times after the clk edge that starts it; the closing edge comes an offset after the
+# stand-in gate starts to fall, and each pass narrows the offsets about every threshold
 GATE_FALLS = 1.5
-OUTCOME = 3.8
-RESTORE = (4.0, 5.5, 7.0)
-COARSE = tuple(round(0.2 + 0.1 * step, 3) for step in range(13))
-FINE_STEP = 0.01
+OUTCOME = 5.8
+RESTORE = (6.0, 7.5, 9.0)
+COARSE = tuple(round(0.2 + 0.2 * step, 3) for step in range(13))
+STEPS = (0.04, 0.01)
 
 # each race kind: the clk level it starts from, the phase whose set pulse it starts, and the phase
 # that the closing clk edge sets
@@ -235,8 +236,10 @@ def pulses_of(found, role, phase):
         if role == "first" and first == phase:
             width = outcome.first.width if outcome.first is not None else 0.0
             chosen.append((outcome, width, outcome.first_set))
-        elif role == "second" and second == phase and outcome.second is not None \
-                and outcome.second.ended_by == "cross":
+        elif role == "second" and second == phase and outcome.second is None:
+            # request 1 taken before the closing edge opened the other set gate
+            chosen.append((outcome, 0.0, outcome.second_set))
+        elif role == "second" and second == phase and outcome.second.ended_by == "cross":
             chosen.append((outcome, outcome.second.width, outcome.second_set))
     return chosen
 
@@ -250,9 +253,9 @@ def roles(kind):
     return found
 
 
-def brackets(found, kind, step=FINE_STEP):
-    """The offsets of a fine pass: every step strictly between the two coarse races on either side of
-    each threshold."""
+def brackets(found, kind, step):
+    """The offsets of a finer pass: every step strictly between the two races on either side of each
+    threshold."""
     offsets = {"high": set(), "low": set()}
     for role, phase, race_kind in roles(kind):
         chosen = sorted(((outcome.race.offset, taken) for outcome, _, taken in pulses_of(found, role, phase)

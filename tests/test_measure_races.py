@@ -175,7 +175,7 @@ def test_brackets_fill_between_the_coarse_races_on_either_side():
              for offset, width, taken in ((0.5, None, False), (0.6, 0.18e-9, False), (0.7, 0.34e-9, True))]
     found += [outcome("low", offset, 0.2e-9 + offset * 1e-9, offset >= 0.8) for offset in (0.6, 0.7, 0.8)]
 
-    high, low = races.brackets(found, "arbiter", step=0.02)
+    high, low = races.brackets(found, "arbiter", 0.02)
 
     assert high == [0.62, 0.64, 0.66, 0.68]
     assert low == [0.72, 0.74, 0.76, 0.78]
