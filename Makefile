@@ -12,7 +12,7 @@ WIRED = build/netlist/clockphase_wired.spice
 
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout picture typical schematic sampling blocks crossings powerup-mismatch classic model-sweep plots noise test signoff clean
+.PHONY: all netlist layout picture typical schematic sampling blocks crossings powerup-mismatch classic model-sweep model-runts plots noise test signoff clean
 
 all: netlist layout
 
@@ -94,6 +94,12 @@ classic: netlist build/netlist/classic_generator.spice
 model-sweep: netlist layout
 	$(SIM) loop --samples 0 --out build/model -j 2
 	python3 model/sweep.py --parameters 'build/model/spec/loop/{corner}/parameters.json'
+
+# outside sign-off: the model's delays at every corner from the loop bench, then single clk pulses from
+# 0.1 ns to a whole period, high and low, each from a settled level, into doc/model_runts.csv
+model-runts: netlist layout
+	$(SIM) loop --samples 0 --out build/model -j 3
+	python3 model/runts.py --parameters 'build/model/spec/loop/{corner}/parameters.json'
 
 # datasheet curves: switch gates at tt on the extracted netlist, flip supply over 100 mismatch samples
 plots: netlist layout

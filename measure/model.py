@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import single_pulses
 from .anchored import COLUMNS
 from .errors import MeasureError
 from .waveform import read
@@ -16,6 +17,7 @@ MODEL = Path(__file__).resolve().parent.parent / "model"
 SOURCES = {
     "testbench": ("clockphase.sv", "testbench.sv"),
     "reset_test": ("clockphase.sv", "testbench.sv", "reset_test.sv"),
+    "pulse_test": ("clockphase.sv", "testbench.sv", "pulse_test.sv"),
 }
 PARAMETER = re.compile(r"^\s*parameter real (\w+) = ([-+0-9.eE]+),?\s*\\?$")
 
@@ -90,8 +92,8 @@ class ResetSummary:
     reason: str
 
 
-def defaults(source=MODEL / "clockphase.sv"):
-    path = Path(source)
+def defaults(folder=MODEL):
+    path = Path(folder) / "clockphase.sv"
     if not path.is_file():
         raise MeasureError(f"missing model source {path}")
     lines = path.read_text(encoding="ascii").splitlines()
@@ -110,8 +112,8 @@ def defaults(source=MODEL / "clockphase.sv"):
     return found
 
 
-def check_parameters(parameters):
-    known = defaults()
+def check_parameters(parameters, folder=MODEL):
+    known = defaults(folder)
     if not isinstance(parameters, dict):
         raise MeasureError("model parameters must be a mapping of name to value")
     unknown = sorted(set(parameters) - set(known))
@@ -130,12 +132,16 @@ def check_parameters(parameters):
     return checked
 
 
-def load_corner(path):
+def load_corner(path, folder=MODEL):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"missing parameter file {path}")
+    # a kept copy names its run on comment lines ahead of the JSON
+    lines = path.read_text(encoding="utf-8").splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
     try:
-        content = json.loads(path.read_text(encoding="utf-8"))
+        content = json.loads("\n".join(lines))
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise MeasureError(f"{path}: not JSON ({error})") from None
     if not isinstance(content, dict) or set(content) != {"corner", "parameters"}:
@@ -143,7 +149,7 @@ def load_corner(path):
     if not isinstance(content["corner"], str) or not content["corner"]:
         raise MeasureError(f"{path}: corner is not a name")
     try:
-        parameters = check_parameters(content["parameters"])
+        parameters = check_parameters(content["parameters"], folder)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return content["corner"], parameters
@@ -163,18 +169,18 @@ def _tail(text, lines=8):
 class Bench:
     """One bench compiled with one parameter set, run as often as needed."""
 
-    def __init__(self, parameters, folder, top="testbench"):
+    def __init__(self, parameters, folder, top="testbench", model=MODEL):
         if top not in SOURCES:
             raise MeasureError(f"unknown model bench {top}")
         self.top = top
-        self.parameters = check_parameters(parameters)
+        self.parameters = check_parameters(parameters, model)
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.executable = self.folder / f"{top}.vvp"
 
         command = [_tool("iverilog"), "-g2012", "-s", top, "-o", str(self.executable)]
         command += [f"-P{top}.{name}={value!r}" for name, value in self.parameters.items()]
-        command += [str(MODEL / source) for source in SOURCES[top]]
+        command += [str(Path(model) / source) for source in SOURCES[top]]
         self.executable.unlink(missing_ok=True)
         done = subprocess.run(command, capture_output=True, text=True)
 
@@ -217,6 +223,24 @@ class Bench:
         if not (np.diff(waveform.time) > 0).all():
             raise MeasureError(f"{path}: time does not strictly increase")
         return waveform, summary
+
+    def pulses(self, level, first_ps, last_ps, step_ps, settle_ps):
+        """Single clk pulses of one level from first_ps to last_ps wide, each from a settled level."""
+        if self.top != "pulse_test":
+            raise MeasureError(f"the {self.top} bench takes no pulses")
+        path = self.folder / f"pulses_{level}.txt"
+        path.unlink(missing_ok=True)
+        plusargs = [f"+level={level}", f"+first_ps={float(first_ps)!r}", f"+last_ps={float(last_ps)!r}",
+                    f"+step_ps={float(step_ps)!r}", f"+settle_ps={float(settle_ps)!r}", f"+dump={path}"]
+        code, stdout, stderr = self._run(plusargs)
+        lines = [line for line in stdout.splitlines() if line.startswith("pulses ")]
+        if code != 0 or len(lines) != 1 or not path.is_file():
+            raise MeasureError(f"model pulse test failed (exit {code}):\n{_tail(stdout + stderr)}")
+        count = int(re.search(r"count=(\d+)", lines[0]).group(1))
+        sweep = single_pulses.parse(path.read_text(encoding="ascii"), level, str(path))
+        if len(sweep.pulses) != count:
+            raise MeasureError(f"{path}: {len(sweep.pulses)} pulses, where the pulse test ran {count}")
+        return sweep
 
     def reset_test(self):
         if self.top != "reset_test":
