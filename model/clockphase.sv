@@ -1,76 +1,94 @@
 `timescale 1ps/1fs
 
-// tt defaults: the loop bench at tt on the extracted top of commit 464a7b2 (signoff sim, loop, tt),
-// rounded to 0.1 ps; a bench overrides every one of them
+// tt defaults: bench delays_schematic_generator at tt on commit bb14a57, with the phase generator of
+// commit ec592c6 from its schematic and without wiring of its own in the extracted top of commit
+// bb14a57, whose layout is that of commit 8a56fc6, rounded to 0.1 ps; a bench overrides every one
 `define CLOCKPHASE_PARAMETERS \
   parameter real vdd = 1.8, \
   parameter real vdda = 3.3, \
-  parameter real clock_rise_ps = 288.5, \
-  parameter real clock_fall_ps = 307.9, \
-  parameter real pd_clear_ps = 884.5, \
-  parameter real phase1_latch_set_ps = 386.6, \
-  parameter real phase1_latch_reset_ps = 350.9, \
-  parameter real phase1_latch_release_ps = 454.8, \
-  parameter real phase1_chain_on_ps = 107.2, \
-  parameter real phase1_chain_off_ps = 108.9, \
-  parameter real phase1_shifter_n_fall_ps = 312.3, \
-  parameter real phase1_shifter_n_rise_ps = 667.2, \
-  parameter real phase1_shifter_p_fall_ps = 324.0, \
-  parameter real phase1_shifter_p_rise_ps = 711.0, \
-  parameter real phase1_buffer_n_on_ps = 569.4, \
-  parameter real phase1_buffer_n_off_ps = 626.4, \
-  parameter real phase1_buffer_p_on_ps = 563.1, \
-  parameter real phase1_buffer_p_off_ps = 513.0, \
-  parameter real phase1_gate_n_rise_ps = 210.4, \
-  parameter real phase1_gate_n_fall_ps = 99.6, \
-  parameter real phase1_gate_p_rise_ps = 219.3, \
-  parameter real phase1_gate_p_fall_ps = 245.6, \
-  parameter real phase1_sense_rise_ps = 335.2, \
-  parameter real phase1_sense_fall_ps = 124.5, \
-  parameter real phase2_latch_set_ps = 390.7, \
-  parameter real phase2_latch_reset_ps = 337.3, \
-  parameter real phase2_latch_release_ps = 454.4, \
-  parameter real phase2_chain_on_ps = 107.4, \
-  parameter real phase2_chain_off_ps = 106.2, \
-  parameter real phase2_shifter_n_fall_ps = 312.0, \
-  parameter real phase2_shifter_n_rise_ps = 667.0, \
-  parameter real phase2_shifter_p_fall_ps = 323.7, \
-  parameter real phase2_shifter_p_rise_ps = 710.8, \
-  parameter real phase2_buffer_n_on_ps = 569.5, \
-  parameter real phase2_buffer_n_off_ps = 626.6, \
-  parameter real phase2_buffer_p_on_ps = 562.9, \
-  parameter real phase2_buffer_p_off_ps = 512.0, \
-  parameter real phase2_gate_n_rise_ps = 209.8, \
-  parameter real phase2_gate_n_fall_ps = 99.4, \
-  parameter real phase2_gate_p_rise_ps = 219.9, \
-  parameter real phase2_gate_p_fall_ps = 245.8, \
-  parameter real phase2_sense_rise_ps = 334.1, \
-  parameter real phase2_sense_fall_ps = 124.3
+  parameter real clock_inverted_rise_ps = 69.7, \
+  parameter real clock_inverted_fall_ps = 59.2, \
+  parameter real clock_buffered_rise_ps = 65.2, \
+  parameter real clock_buffered_fall_ps = 54.2, \
+  parameter real clock_reinverted_rise_ps = 44.7, \
+  parameter real clock_reinverted_fall_ps = 37.9, \
+  parameter real pd_clear_ps = 392.6, \
+  parameter real phase1_enable_open_ps = 102.0, \
+  parameter real phase1_enable_close_ps = 81.5, \
+  parameter real phase1_latch_set_ps = 145.6, \
+  parameter real phase1_latch_least_ps = 162.1, \
+  parameter real phase1_latch_reset_ps = 149.5, \
+  parameter real phase1_latch_release_ps = 231.6, \
+  parameter real phase1_chain_on_ps = 176.5, \
+  parameter real phase1_chain_off_ps = 111.2, \
+  parameter real phase1_shifter_n_fall_ps = 298.7, \
+  parameter real phase1_shifter_n_rise_ps = 673.6, \
+  parameter real phase1_shifter_p_fall_ps = 309.2, \
+  parameter real phase1_shifter_p_rise_ps = 718.9, \
+  parameter real phase1_buffer_n_on_ps = 577.7, \
+  parameter real phase1_buffer_n_off_ps = 639.6, \
+  parameter real phase1_buffer_p_on_ps = 569.5, \
+  parameter real phase1_buffer_p_off_ps = 520.5, \
+  parameter real phase1_gate_n_rise_ps = 205.7, \
+  parameter real phase1_gate_n_fall_ps = 102.3, \
+  parameter real phase1_gate_p_rise_ps = 225.5, \
+  parameter real phase1_gate_p_fall_ps = 249.3, \
+  parameter real phase1_sense_rise_ps = 338.1, \
+  parameter real phase1_sense_fall_ps = 123.7, \
+  parameter real phase2_enable_open_ps = 107.2, \
+  parameter real phase2_enable_close_ps = 80.5, \
+  parameter real phase2_latch_set_ps = 145.8, \
+  parameter real phase2_latch_least_ps = 157.2, \
+  parameter real phase2_latch_reset_ps = 142.6, \
+  parameter real phase2_latch_release_ps = 231.6, \
+  parameter real phase2_chain_on_ps = 176.5, \
+  parameter real phase2_chain_off_ps = 111.8, \
+  parameter real phase2_shifter_n_fall_ps = 298.7, \
+  parameter real phase2_shifter_n_rise_ps = 673.3, \
+  parameter real phase2_shifter_p_fall_ps = 309.2, \
+  parameter real phase2_shifter_p_rise_ps = 718.7, \
+  parameter real phase2_buffer_n_on_ps = 577.8, \
+  parameter real phase2_buffer_n_off_ps = 640.0, \
+  parameter real phase2_buffer_p_on_ps = 569.4, \
+  parameter real phase2_buffer_p_off_ps = 519.2, \
+  parameter real phase2_gate_n_rise_ps = 206.0, \
+  parameter real phase2_gate_n_fall_ps = 101.2, \
+  parameter real phase2_gate_p_rise_ps = 225.3, \
+  parameter real phase2_gate_p_fall_ps = 249.1, \
+  parameter real phase2_sense_rise_ps = 336.6, \
+  parameter real phase2_sense_fall_ps = 123.4
 
 // iverilog -P reaches only the root module, so a bench declares the same parameters and hands them down
 `define CLOCKPHASE_OVERRIDES \
-  .vdd(vdd), .vdda(vdda), \
-  .clock_rise_ps(clock_rise_ps), .clock_fall_ps(clock_fall_ps), .pd_clear_ps(pd_clear_ps), \
-  .phase1_latch_set_ps(phase1_latch_set_ps), .phase1_latch_reset_ps(phase1_latch_reset_ps), \
-  .phase1_latch_release_ps(phase1_latch_release_ps), \
+  .vdd(vdd), .vdda(vdda), .clock_inverted_rise_ps(clock_inverted_rise_ps), \
+  .clock_inverted_fall_ps(clock_inverted_fall_ps), .clock_buffered_rise_ps(clock_buffered_rise_ps), \
+  .clock_buffered_fall_ps(clock_buffered_fall_ps), .clock_reinverted_rise_ps(clock_reinverted_rise_ps), \
+  .clock_reinverted_fall_ps(clock_reinverted_fall_ps), .pd_clear_ps(pd_clear_ps), \
+  .phase1_enable_open_ps(phase1_enable_open_ps), .phase1_enable_close_ps(phase1_enable_close_ps), \
+  .phase1_latch_set_ps(phase1_latch_set_ps), .phase1_latch_least_ps(phase1_latch_least_ps), \
+  .phase1_latch_reset_ps(phase1_latch_reset_ps), .phase1_latch_release_ps(phase1_latch_release_ps), \
   .phase1_chain_on_ps(phase1_chain_on_ps), .phase1_chain_off_ps(phase1_chain_off_ps), \
-  .phase1_shifter_n_fall_ps(phase1_shifter_n_fall_ps), .phase1_shifter_n_rise_ps(phase1_shifter_n_rise_ps), \
-  .phase1_shifter_p_fall_ps(phase1_shifter_p_fall_ps), .phase1_shifter_p_rise_ps(phase1_shifter_p_rise_ps), \
-  .phase1_buffer_n_on_ps(phase1_buffer_n_on_ps), .phase1_buffer_n_off_ps(phase1_buffer_n_off_ps), \
-  .phase1_buffer_p_on_ps(phase1_buffer_p_on_ps), .phase1_buffer_p_off_ps(phase1_buffer_p_off_ps), \
-  .phase1_gate_n_rise_ps(phase1_gate_n_rise_ps), .phase1_gate_n_fall_ps(phase1_gate_n_fall_ps), \
-  .phase1_gate_p_rise_ps(phase1_gate_p_rise_ps), .phase1_gate_p_fall_ps(phase1_gate_p_fall_ps), \
-  .phase1_sense_rise_ps(phase1_sense_rise_ps), .phase1_sense_fall_ps(phase1_sense_fall_ps), \
-  .phase2_latch_set_ps(phase2_latch_set_ps), .phase2_latch_reset_ps(phase2_latch_reset_ps), \
-  .phase2_latch_release_ps(phase2_latch_release_ps), \
-  .phase2_chain_on_ps(phase2_chain_on_ps), .phase2_chain_off_ps(phase2_chain_off_ps), \
-  .phase2_shifter_n_fall_ps(phase2_shifter_n_fall_ps), .phase2_shifter_n_rise_ps(phase2_shifter_n_rise_ps), \
-  .phase2_shifter_p_fall_ps(phase2_shifter_p_fall_ps), .phase2_shifter_p_rise_ps(phase2_shifter_p_rise_ps), \
-  .phase2_buffer_n_on_ps(phase2_buffer_n_on_ps), .phase2_buffer_n_off_ps(phase2_buffer_n_off_ps), \
-  .phase2_buffer_p_on_ps(phase2_buffer_p_on_ps), .phase2_buffer_p_off_ps(phase2_buffer_p_off_ps), \
-  .phase2_gate_n_rise_ps(phase2_gate_n_rise_ps), .phase2_gate_n_fall_ps(phase2_gate_n_fall_ps), \
-  .phase2_gate_p_rise_ps(phase2_gate_p_rise_ps), .phase2_gate_p_fall_ps(phase2_gate_p_fall_ps), \
-  .phase2_sense_rise_ps(phase2_sense_rise_ps), .phase2_sense_fall_ps(phase2_sense_fall_ps)
+  .phase1_shifter_n_fall_ps(phase1_shifter_n_fall_ps), \
+  .phase1_shifter_n_rise_ps(phase1_shifter_n_rise_ps), \
+  .phase1_shifter_p_fall_ps(phase1_shifter_p_fall_ps), \
+  .phase1_shifter_p_rise_ps(phase1_shifter_p_rise_ps), .phase1_buffer_n_on_ps(phase1_buffer_n_on_ps), \
+  .phase1_buffer_n_off_ps(phase1_buffer_n_off_ps), .phase1_buffer_p_on_ps(phase1_buffer_p_on_ps), \
+  .phase1_buffer_p_off_ps(phase1_buffer_p_off_ps), .phase1_gate_n_rise_ps(phase1_gate_n_rise_ps), \
+  .phase1_gate_n_fall_ps(phase1_gate_n_fall_ps), .phase1_gate_p_rise_ps(phase1_gate_p_rise_ps), \
+  .phase1_gate_p_fall_ps(phase1_gate_p_fall_ps), .phase1_sense_rise_ps(phase1_sense_rise_ps), \
+  .phase1_sense_fall_ps(phase1_sense_fall_ps), .phase2_enable_open_ps(phase2_enable_open_ps), \
+  .phase2_enable_close_ps(phase2_enable_close_ps), .phase2_latch_set_ps(phase2_latch_set_ps), \
+  .phase2_latch_least_ps(phase2_latch_least_ps), .phase2_latch_reset_ps(phase2_latch_reset_ps), \
+  .phase2_latch_release_ps(phase2_latch_release_ps), .phase2_chain_on_ps(phase2_chain_on_ps), \
+  .phase2_chain_off_ps(phase2_chain_off_ps), .phase2_shifter_n_fall_ps(phase2_shifter_n_fall_ps), \
+  .phase2_shifter_n_rise_ps(phase2_shifter_n_rise_ps), \
+  .phase2_shifter_p_fall_ps(phase2_shifter_p_fall_ps), \
+  .phase2_shifter_p_rise_ps(phase2_shifter_p_rise_ps), .phase2_buffer_n_on_ps(phase2_buffer_n_on_ps), \
+  .phase2_buffer_n_off_ps(phase2_buffer_n_off_ps), .phase2_buffer_p_on_ps(phase2_buffer_p_on_ps), \
+  .phase2_buffer_p_off_ps(phase2_buffer_p_off_ps), .phase2_gate_n_rise_ps(phase2_gate_n_rise_ps), \
+  .phase2_gate_n_fall_ps(phase2_gate_n_fall_ps), .phase2_gate_p_rise_ps(phase2_gate_p_rise_ps), \
+  .phase2_gate_p_fall_ps(phase2_gate_p_fall_ps), .phase2_sense_rise_ps(phase2_sense_rise_ps), \
+  .phase2_sense_fall_ps(phase2_sense_fall_ps)
 
 `define REQUIRE_DELAY(name) require_delay(`"name`", name);
 
@@ -83,17 +101,18 @@ module clockphase_model #(`CLOCKPHASE_PARAMETERS) (
   output real  g2p
 );
 
-  // every logic stage is inertial, because the clock buffer, the latch set and reset paths, the delay
-  // chains, the level shifters, the front stages of the gate buffers and the down-shifters each swallow
-  // a pulse shorter than their own delay. Only the gate nodes are not, because their slew is what turns
-  // a late reversal into a runt.
+  // every logic stage is inertial, because the clock inverters, the set enables, the arbiter, the drive
+  // inverters, the level shifters, the front stages of the gate buffers and the down-shifters each
+  // swallow a pulse shorter than their own delay. Only the gate nodes are not, because their slew is
+  // what turns a late reversal into a runt.
 
-  logic clk_i, q1, q2, en;
+  logic clkb, clk_i, clk_ib, q1, q2, en, clear_late;
+  logic enable1, enable2, made1, made2, long1, long2, held1, held2;
   logic request1, request2, d1, d2;
-  logic set1_late, set2_late, clear_late;
   logic over1_late, over2_late, seen1_late, seen2_late;
   logic drive1, drive2, x1n, x1p, x2n, x2p;
   logic high1n, high1p, high2n, high2p, above1n, above2n;
+  wire want1, want2, reset1, reset2, grant1, grant2;
 
   // half of each gate edge lies ahead of its 50 % crossing
   function automatic real lead(input real edge_10_90, input real buffer_delay);
@@ -111,8 +130,10 @@ module clockphase_model #(`CLOCKPHASE_PARAMETERS) (
   localparam real lead2p_rise = lead(phase2_gate_p_rise_ps, phase2_buffer_p_off_ps);
   localparam real lead2p_fall = lead(phase2_gate_p_fall_ps, phase2_buffer_p_on_ps);
 
-  // clock buffer
-  assign #(clock_rise_ps, clock_fall_ps) clk_i = clk;
+  // clock inverters
+  assign #(clock_inverted_rise_ps, clock_inverted_fall_ps) clkb = ~clk;
+  assign #(clock_buffered_rise_ps, clock_buffered_fall_ps) clk_i = ~clkb;
+  assign #(clock_reinverted_rise_ps, clock_reinverted_fall_ps) clk_ib = ~clk_i;
 
   // release synchroniser
   always @(posedge clk_i or posedge pd)
@@ -120,29 +141,62 @@ module clockphase_model #(`CLOCKPHASE_PARAMETERS) (
     else if (pd === 1'b0) {q1, q2} <= {1'b0, q1};
     else {q1, q2} <= 2'bxx;
 
-  // the synchroniser is modelled without delay, so the first pulse after a release starts one latch
-  // set delay after the second rising clk_i edge
+  // the synchroniser is modelled without delay, so the first pulse after a release starts one enable
+  // and one latch set delay after the second rising clk_i edge
   assign en = ~(pd | q2);
   assign #(pd_clear_ps, 0) clear_late = ~en;
 
-  // phase 1 request latch, set dominant as in its NAND pair
-  assign #(phase1_latch_set_ps, 0) set1_late = clk_i & en & ~request2 & d2;
-  assign #(phase1_latch_reset_ps, 0) over1_late = ~clk_i;
+  // set enables: each needs the clock and the buffered clock at its level, so the two are never open
+  // together
+  assign #(phase1_enable_open_ps, phase1_enable_close_ps) enable1 = ~(clkb | clk_ib) & en;
+  assign #(phase2_enable_open_ps, phase2_enable_close_ps) enable2 = ~(clk | clk_i) & en;
+
+  // set pulses: the other phase's gate seen low while the enable is open
+  assign want1 = d2 & enable1;
+  assign want2 = d1 & enable2;
+
+  // request latches: a set pulse at least phase1_latch_least_ps long flips one. The request rises
+  // phase1_latch_set_ps after its set pulse starts, and one that the latch has not taken falls as the
+  // pulse ends.
+  assign #(phase1_latch_set_ps, 0) made1 = want1;
+  assign #(phase1_latch_least_ps, 0) long1 = want1;
+  assign #(phase2_latch_set_ps, 0) made2 = want2;
+  assign #(phase2_latch_least_ps, 0) long2 = want2;
+
+  // resets, by the clock once the own gate is seen high, or by pd
+  assign #(phase1_latch_reset_ps, 0) over1_late = clkb;
   assign #(phase1_latch_release_ps, 0) seen1_late = ~d1;
-
-  always @(set1_late, clear_late, over1_late, seen1_late)
-    request1 = set1_late | (request1 & ~(clear_late | (over1_late & seen1_late)));
-
-  // phase 2 request latch
-  assign #(phase2_latch_set_ps, 0) set2_late = ~clk_i & en & ~request1 & d1;
+  assign reset1 = clear_late | (over1_late & seen1_late);
   assign #(phase2_latch_reset_ps, 0) over2_late = clk_i;
   assign #(phase2_latch_release_ps, 0) seen2_late = ~d2;
+  assign reset2 = clear_late | (over2_late & seen2_late);
 
-  always @(set2_late, clear_late, over2_late, seen2_late)
-    request2 = set2_late | (request2 & ~(clear_late | (over2_late & seen2_late)));
+  always @(long1, request1, reset1)
+    if (reset1) held1 = 1'b0;
+    else if (long1 && request1) held1 = 1'b1;
+
+  always @(long2, request2, reset2)
+    if (reset2) held2 = 1'b0;
+    else if (long2 && request2) held2 = 1'b1;
+
+  // arbiter: each node sits at the foot of the other's set stack, so a request that is taken keeps the
+  // other off at once. The model decides every set pulse at once, and a tie for phase 1, where the
+  // transistors can hang between the two nodes near a tie or a set pulse of the least width while the
+  // filter passes neither grant. So the model cannot show metastability, which can only delay a phase.
+  always @(made1, made2, held1, held2)
+    repeat (2) begin
+      if (!(made1 || held1)) request1 = 1'b0;
+      else if (!request2) request1 = 1'b1;
+      if (!(made2 || held2)) request2 = 1'b0;
+      else if (!request1) request2 = 1'b1;
+    end
+
+  // grants, each passed only while its own node is taken and the other's is not
+  assign grant1 = request1 & ~request2;
+  assign grant2 = request2 & ~request1;
 
   // phase 1 drive path
-  assign #(phase1_chain_off_ps, phase1_chain_on_ps) drive1 = ~request1;
+  assign #(phase1_chain_off_ps, phase1_chain_on_ps) drive1 = ~grant1;
   assign #(phase1_shifter_n_rise_ps, phase1_shifter_n_fall_ps) x1n = drive1;
   assign #(phase1_shifter_p_rise_ps, phase1_shifter_p_fall_ps) x1p = drive1;
   assign #(phase1_buffer_n_on_ps - lead1n_rise, phase1_buffer_n_off_ps - lead1n_fall) high1n = ~x1n;
@@ -156,7 +210,7 @@ module clockphase_model #(`CLOCKPHASE_PARAMETERS) (
   assign #(phase1_sense_rise_ps, phase1_sense_fall_ps) d1 = ~above1n;
 
   // phase 2 drive path
-  assign #(phase2_chain_off_ps, phase2_chain_on_ps) drive2 = ~request2;
+  assign #(phase2_chain_off_ps, phase2_chain_on_ps) drive2 = ~grant2;
   assign #(phase2_shifter_n_rise_ps, phase2_shifter_n_fall_ps) x2n = drive2;
   assign #(phase2_shifter_p_rise_ps, phase2_shifter_p_fall_ps) x2p = drive2;
   assign #(phase2_buffer_n_on_ps - lead2n_rise, phase2_buffer_n_off_ps - lead2n_fall) high2n = ~x2n;
@@ -179,27 +233,32 @@ module clockphase_model #(`CLOCKPHASE_PARAMETERS) (
   initial begin
     if (!(vdd > 0.0) || !(vdda > 0.0))
       $fatal(1, "clockphase_model: vdd = %g V and vdda = %g V must be positive", vdd, vdda);
-    `REQUIRE_DELAY(clock_rise_ps) `REQUIRE_DELAY(clock_fall_ps) `REQUIRE_DELAY(pd_clear_ps)
-    `REQUIRE_DELAY(phase1_latch_set_ps) `REQUIRE_DELAY(phase1_latch_reset_ps)
-    `REQUIRE_DELAY(phase1_latch_release_ps)
-    `REQUIRE_DELAY(phase1_chain_on_ps) `REQUIRE_DELAY(phase1_chain_off_ps)
-    `REQUIRE_DELAY(phase1_shifter_n_fall_ps) `REQUIRE_DELAY(phase1_shifter_n_rise_ps)
-    `REQUIRE_DELAY(phase1_shifter_p_fall_ps) `REQUIRE_DELAY(phase1_shifter_p_rise_ps)
-    `REQUIRE_DELAY(phase1_buffer_n_on_ps) `REQUIRE_DELAY(phase1_buffer_n_off_ps)
-    `REQUIRE_DELAY(phase1_buffer_p_on_ps) `REQUIRE_DELAY(phase1_buffer_p_off_ps)
-    `REQUIRE_DELAY(phase1_gate_n_rise_ps) `REQUIRE_DELAY(phase1_gate_n_fall_ps)
-    `REQUIRE_DELAY(phase1_gate_p_rise_ps) `REQUIRE_DELAY(phase1_gate_p_fall_ps)
-    `REQUIRE_DELAY(phase1_sense_rise_ps) `REQUIRE_DELAY(phase1_sense_fall_ps)
-    `REQUIRE_DELAY(phase2_latch_set_ps) `REQUIRE_DELAY(phase2_latch_reset_ps)
-    `REQUIRE_DELAY(phase2_latch_release_ps)
-    `REQUIRE_DELAY(phase2_chain_on_ps) `REQUIRE_DELAY(phase2_chain_off_ps)
-    `REQUIRE_DELAY(phase2_shifter_n_fall_ps) `REQUIRE_DELAY(phase2_shifter_n_rise_ps)
-    `REQUIRE_DELAY(phase2_shifter_p_fall_ps) `REQUIRE_DELAY(phase2_shifter_p_rise_ps)
-    `REQUIRE_DELAY(phase2_buffer_n_on_ps) `REQUIRE_DELAY(phase2_buffer_n_off_ps)
-    `REQUIRE_DELAY(phase2_buffer_p_on_ps) `REQUIRE_DELAY(phase2_buffer_p_off_ps)
-    `REQUIRE_DELAY(phase2_gate_n_rise_ps) `REQUIRE_DELAY(phase2_gate_n_fall_ps)
-    `REQUIRE_DELAY(phase2_gate_p_rise_ps) `REQUIRE_DELAY(phase2_gate_p_fall_ps)
-    `REQUIRE_DELAY(phase2_sense_rise_ps) `REQUIRE_DELAY(phase2_sense_fall_ps)
+    `REQUIRE_DELAY(clock_inverted_rise_ps) `REQUIRE_DELAY(clock_inverted_fall_ps)
+    `REQUIRE_DELAY(clock_buffered_rise_ps) `REQUIRE_DELAY(clock_buffered_fall_ps)
+    `REQUIRE_DELAY(clock_reinverted_rise_ps) `REQUIRE_DELAY(clock_reinverted_fall_ps)
+    `REQUIRE_DELAY(pd_clear_ps) `REQUIRE_DELAY(phase1_enable_open_ps)
+    `REQUIRE_DELAY(phase1_enable_close_ps) `REQUIRE_DELAY(phase1_latch_set_ps)
+    `REQUIRE_DELAY(phase1_latch_least_ps) `REQUIRE_DELAY(phase1_latch_reset_ps)
+    `REQUIRE_DELAY(phase1_latch_release_ps) `REQUIRE_DELAY(phase1_chain_on_ps)
+    `REQUIRE_DELAY(phase1_chain_off_ps) `REQUIRE_DELAY(phase1_shifter_n_fall_ps)
+    `REQUIRE_DELAY(phase1_shifter_n_rise_ps) `REQUIRE_DELAY(phase1_shifter_p_fall_ps)
+    `REQUIRE_DELAY(phase1_shifter_p_rise_ps) `REQUIRE_DELAY(phase1_buffer_n_on_ps)
+    `REQUIRE_DELAY(phase1_buffer_n_off_ps) `REQUIRE_DELAY(phase1_buffer_p_on_ps)
+    `REQUIRE_DELAY(phase1_buffer_p_off_ps) `REQUIRE_DELAY(phase1_gate_n_rise_ps)
+    `REQUIRE_DELAY(phase1_gate_n_fall_ps) `REQUIRE_DELAY(phase1_gate_p_rise_ps)
+    `REQUIRE_DELAY(phase1_gate_p_fall_ps) `REQUIRE_DELAY(phase1_sense_rise_ps)
+    `REQUIRE_DELAY(phase1_sense_fall_ps) `REQUIRE_DELAY(phase2_enable_open_ps)
+    `REQUIRE_DELAY(phase2_enable_close_ps) `REQUIRE_DELAY(phase2_latch_set_ps)
+    `REQUIRE_DELAY(phase2_latch_least_ps) `REQUIRE_DELAY(phase2_latch_reset_ps)
+    `REQUIRE_DELAY(phase2_latch_release_ps) `REQUIRE_DELAY(phase2_chain_on_ps)
+    `REQUIRE_DELAY(phase2_chain_off_ps) `REQUIRE_DELAY(phase2_shifter_n_fall_ps)
+    `REQUIRE_DELAY(phase2_shifter_n_rise_ps) `REQUIRE_DELAY(phase2_shifter_p_fall_ps)
+    `REQUIRE_DELAY(phase2_shifter_p_rise_ps) `REQUIRE_DELAY(phase2_buffer_n_on_ps)
+    `REQUIRE_DELAY(phase2_buffer_n_off_ps) `REQUIRE_DELAY(phase2_buffer_p_on_ps)
+    `REQUIRE_DELAY(phase2_buffer_p_off_ps) `REQUIRE_DELAY(phase2_gate_n_rise_ps)
+    `REQUIRE_DELAY(phase2_gate_n_fall_ps) `REQUIRE_DELAY(phase2_gate_p_rise_ps)
+    `REQUIRE_DELAY(phase2_gate_p_fall_ps) `REQUIRE_DELAY(phase2_sense_rise_ps)
+    `REQUIRE_DELAY(phase2_sense_fall_ps)
   end
 
 endmodule

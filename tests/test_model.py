@@ -11,7 +11,7 @@ from measure import anchored, model
 from measure.errors import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ROOT / "tests" / "cases" / "model_corners"
+AFTER = ROOT / "tests" / "cases" / "model_delays_after"
 PASSING = (
     "summary frequency_hz=4e+07 duty=0.5 cycles=20 handovers=39 high_min_ps=3150.000 high_max_ps=3150.000 "
     "low_min_ps=3175.000 low_max_ps=3175.000 high_order_ps=55.000 low_order_ps=60.000 status=PASS"
@@ -172,7 +172,7 @@ def test_parameter_names_are_checked(tmp_path):
 def test_defaults_hold_every_parameter():
     parameters = model.defaults()
 
-    assert len(parameters) == 43
+    assert len(parameters) == 53
     assert set(KNOWN) < set(parameters)
     assert parameters["vdd"] == 1.8 and parameters["vdda"] == 3.3
 
@@ -228,10 +228,10 @@ def test_broken_run_raises(default_bench, tmp_path, monkeypatch, script, message
 
 
 def test_corner_files_load():
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "fs_cold"):
-        name, parameters = model.load_corner(CORNERS / corner / "parameters.json")
+    for corner in ("tt", "ff_cold"):
+        name, parameters = model.load_corner(AFTER / corner / "parameters.json")
         assert name == corner
-        assert len(parameters) == 43
+        assert len(parameters) == 53
 
 
 def test_garbled_corner_file_raises(tmp_path):
@@ -261,8 +261,14 @@ def test_sweep_with_missing_parameter_file_writes_nothing(tmp_path):
     assert not (tmp_path / "sweep.png").exists()
 
 
-# the loop of each half period along the NMOS gates, with the releases set apart from the defaults
+# the loop of each half period along the NMOS gates, with the releases set apart from the defaults. A
+# gate whose turn-on slips past its half period fails the model, and the clock and reset paths set how
+# far the budget's limit lies from that, so they are held near the circuit's
 RELEASES = {"phase1_latch_release_ps": 600.0, "phase2_latch_release_ps": 650.0}
+CLOCKS = {
+    "clock_inverted_rise_ps": 134.0, "clock_inverted_fall_ps": 112.0, "clock_buffered_rise_ps": 190.0,
+    "clock_buffered_fall_ps": 190.0, "phase1_latch_reset_ps": 517.0, "phase2_latch_reset_ps": 338.0,
+}
 HIGH_LOOP_PS = (1350 + 950 + 360) + (170 + 400 + 1500 + 200 + 500) + (120 + 600)
 LOW_LOOP_PS = (1300 + 900 + 350) + (150 + 420 + 1600 + 210 + 520) + (130 + 650)
 
@@ -281,7 +287,7 @@ def test_budget_known_answer():
 
 
 def test_budget_follows_the_model_across_its_limit(tmp_path):
-    parameters = with_changes(**KNOWN, **RELEASES)
+    parameters = with_changes(**KNOWN, **RELEASES, **CLOCKS)
     limit = model.highest_frequency(model.budget(parameters), 0.45)
     bench = model.Bench(parameters, tmp_path)
 
