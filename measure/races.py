@@ -298,10 +298,12 @@ def race_delays(found, kind):
     # can start, and phase 1's cross pin takes the delay of phase 2's, the same pin of the mirrored gate
     _, race = nearest(found, "first", 2)
     figures["phase2_set_clock_off_ps"] = _delay(race.first.end, race.first.closed_at, "phase 2's clock pin")
+    # the widest pulse has the fullest edges, far from request 2's threshold, where the cross pin's
+    # slow fall delays the opening
     opened = [outcome for outcome in found if outcome.race.kind == "low" and outcome.second is not None]
     if not opened:
         raise MeasureError("no low race opened phase 1's set gate with its closing clk edge")
-    race = max(opened, key=lambda outcome: outcome.race.offset)
+    race = max(opened, key=lambda outcome: outcome.second.width)
     figures["phase1_set_clock_on_ps"] = _delay(race.second.start, race.second.opened_at, "phase 1's clock pin")
     figures["phase1_set_cross_off_ps"] = figures["phase2_set_cross_off_ps"]
     return figures
