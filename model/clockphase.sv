@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
-// tt defaults: bench delays_schematic_generator at tt on commit bb14a57, with the phase generator of
+// tt defaults: bench delays_schematic_generator at tt on commit d20f549, with the phase generator of
 // commit ec592c6 from its schematic and without wiring of its own in the extracted top of commit
-// bb14a57, whose layout is that of commit 8a56fc6, rounded to 0.1 ps; a bench overrides every one
+// d20f549, whose layout is that of commit 8a56fc6, rounded to 0.1 ps; a bench overrides every one
 `define CLOCKPHASE_PARAMETERS \
   parameter real vdd = 1.8, \
   parameter real vdda = 3.3, \
