@@ -105,7 +105,8 @@ Operating conditions
 clk must have no high or low time far below the duty range. A clk high pulse of about 1.8 ns at
 ff_cold or 2.5 ns at tt sets both requests at once, because the two set enables overlap for one
 inverter delay, and the phases overlap for up to 1.9 ns. A pulse shorter than the loop can leave a
-runt on the gates. The fix, set enables that cannot overlap, is not built yet.
+runt on the gates. The fix, set enables that cannot overlap, is not built yet, and the section on
+single clock pulses gives what the model shows of it.
 
 Every figure below is taken at five corners. tt is typical process at 27 C, 1.8 V and 3.3 V.
 ss_hot (85 C) and ss_cold (-40 C) are slow process at 1.6 V and 3.0 V with high passives. ff_cold is
@@ -270,8 +271,9 @@ Clock frequency and duty
 ------------------------
 
 The real-number model (model/clockphase.sv) takes every delay of the loop from block simulations at
-the corner, on the leaf schematics loaded with the extracted wiring of their drawn instances. A
-half period must hold the whole loop: the off-going phase's turn-off, the handover to the other
+the corner. The loop's delays come from the extracted top, whose phase generator senses stand-ins
+for the gates, and the figures below were made before that, from the leaf schematics loaded with the
+extracted wiring of their drawn instances. A half period must hold the whole loop: the off-going phase's turn-off, the handover to the other
 NMOS gate, and the on-going gate seen high, which releases its request's hold. When the clock edge
 comes first, the request is withdrawn late, the gates slip against the clock and a pulse is lost.
 
@@ -323,6 +325,120 @@ gives the loop before and after it was shortened for this.
 
 The model agrees with the extracted circuit on the non-overlap at 40 MHz, 45 and 55 % duty, within
 24.3 ps at every corner (row model_agreement, limit 150 ps, model bench in the same run).
+
+Single clock pulses
+-------------------
+
+A falling clk edge that arrives while request 1 is being set can leave both requests set in the
+generator built here. Each set gate takes one clock node, the buffered clock for phase 1 and the
+inverted clock for phase 2, and at a falling edge the inverted clock rises one inverter delay before
+the buffered clock falls, so both set gates are open together. The fixed generator opens each set
+enable only while the clock and the buffered clock are both at its level, so the two enables are
+never open together. Its requests are made in an arbiter whose nodes keep each other off, and a
+filter passes neither grant while the two nodes are near each other, so that a metastable moment
+delays a phase and never starts both.
+
+The real-number model describes the fixed generator: the inverted, buffered and reinverted clocks
+one inverter delay apart, the two set enables, request latches that a set pulse of a least width
+flips, and the arbiter. The loop's delays come from the extracted top, and each latch's least set
+pulse from races on the drawn generator alone, in which clk ends the set pulse at a swept time after
+the stand-in of the other phase's gate has fallen. The model decides every set pulse at once, so it
+cannot show metastability, which is left to the transistor benches.
+
+The pulse sweep (``make model-runts``, model/runts.py) runs single high pulses and single low
+pulses, each from a settled level, from 0.1 ns to 25 ns in 10 ps steps, one Icarus run for each
+corner and kind. An off gate counts as on once it has moved 15 % of vdda from its off rail, and a
+gate pulse that does not come within 10 % of vdda of its on rail is a runt. The fixed generator is
+not drawn yet, so its delays below come from its schematic, without wiring of its own, in the
+extracted top of the present layout (bench delays_schematic_generator on commit d20f549 with the
+generator of commit ec592c6, then model/runts.py, into doc/model_runts.csv). Its schematic delays
+are shorter than drawn ones would be, about half for its clock inverters, so these figures are
+those of the model and will move once its layout gives the generator's nets their wiring.
+
+.. list-table:: Model with the fixed generator, 2491 pulses of each kind
+   :header-rows: 1
+
+   * - Corner
+     - Kind
+     - Overlaps
+     - Least non-overlap
+     - Runts
+     - Shortest on time
+   * - tt
+     - high
+     - 0
+     - 1.384 ns
+     - 0
+     - 1.911 ns
+   * - tt
+     - low
+     - 0
+     - 1.384 ns
+     - 0
+     - 1.910 ns
+   * - ss_hot
+     - high
+     - 0
+     - 2.016 ns
+     - 0
+     - 2.632 ns
+   * - ss_hot
+     - low
+     - 0
+     - 2.016 ns
+     - 0
+     - 2.631 ns
+   * - ss_cold
+     - high
+     - 0
+     - 2.096 ns
+     - 0
+     - 2.263 ns
+   * - ss_cold
+     - low
+     - 0
+     - 2.096 ns
+     - 0
+     - 2.263 ns
+   * - ff_cold
+     - high
+     - 0
+     - 1.019 ns
+     - 0
+     - 1.427 ns
+   * - ff_cold
+     - low
+     - 0
+     - 1.019 ns
+     - 0
+     - 1.427 ns
+   * - fs_cold
+     - high
+     - 0
+     - 1.669 ns
+     - 0
+     - 1.755 ns
+   * - fs_cold
+     - low
+     - 0
+     - 1.669 ns
+     - 0
+     - 1.753 ns
+
+No pulse of either kind overlaps the phases or leaves a runt in the model. A set pulse that a latch
+drops ends before its request reaches the gates, and one that it takes is held until its own gate is
+seen high, which gives a whole pulse.
+
+The model can race. A patch that puts the set gates and nand latches of the generator built here
+back into a copy of the model (tests/faults/model_overlapping_enables.patch, applied by
+tests/test_model_pulses.py in ``make test``) makes it overlap the phases after high pulses of 2.39
+to 2.52 ns at tt and 1.73 to 1.83 ns at ff_cold, with this circuit's delays (bench delays on commit
+d20f549). The transistors on the extracted layout overlap from 2.41 to 2.53 ns and from 1.74 to
+1.84 ns (case G9 of the architecture's design review), and the test holds each end of the model's
+window within 50 ps of them. At the other corners the patched model overlaps from 3.50 to 3.66 ns
+at ss_hot, 3.32 to 3.51 ns at ss_cold and 2.54 to 2.68 ns at fs_cold. It overlaps after no low
+pulse, because at a rising clk edge the inverted clock closes phase 2's set gate before the buffered
+clock opens phase 1's.
 
 Power-down and power-up
 -----------------------

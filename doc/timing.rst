@@ -190,6 +190,23 @@ residual by 0.02 mV and a single held value by 0.2 mV, a quarter of a 12-bit ste
 enough for the figures that the circuit reaches now. A residual near the 12-bit goal of 0.8 mV would
 need the finer tolerance, at a third more CPU time.
 
+Model delays
+------------
+
+The model's delays come from the block deck on the extracted top and from three passes of races on
+the drawn generator alone, which the delays, loop and model benches all run. On commit d20f549, with
+the circuit of commit 8a56fc6, ``signoff sim signoff/clockphase.toml delays --samples 0 -j 3`` took
+1 min 40 s of wall time and 4.0 CPU minutes for the five corners, about 48 s a corner against the
+11 s of a loop run in the CI run of commit a4fe757. The loop and model benches and the fault that
+reruns loop_handover_max at five corners each carry the same extra time, about 9 CPU minutes in a
+whole run.
+
+Both decks step at 20 ps. At tt, with ``--at tmax=10e-12``, every delay moved by at most 3.5 ps, a
+gate's fall time, and the least set pulses and the set gates' race delays by at most 1.1 ps.
+
+``model/runts.py`` at the five corners, one Icarus run of 2491 pulses for each corner and kind,
+took 47 s of CPU time.
+
 Whole run
 ---------
 

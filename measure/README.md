@@ -24,7 +24,9 @@ BENCH is one of the benches below. DIR is the folder that holds the bench output
 
 phases also prints turnoff_order_min_ps, the NMOS gate's crossing less the PMOS gate's crossing of the off-going switch, the least over every handover. A negative value means that the PMOS gate crossed last.
 
-The model bench (`benches/model.py`) is a command bench of its own and uses the modules `wiring`, `loop` and `model` below. It prints nonoverlap_error_ps, the largest difference between the model's and the extracted circuit's non-overlap over the handovers of both duties, with the model's nonoverlap_min_ns and nonoverlap_max_ns, the circuit's circuit_nonoverlap_min_ns, reset_releases from the model's reset test with the corner's delays, and every model parameter in picoseconds. A failing model run or reset test exits with status 1. With `--model-only` (the loop bench) it stops after the model.
+The model bench (`benches/model.py`) is a command bench of its own and uses the modules `wiring`, `loop`, `races` and `model` below. It prints nonoverlap_error_ps, the largest difference between the model's and the extracted circuit's non-overlap over the handovers of both duties, with the model's nonoverlap_min_ns and nonoverlap_max_ns, the circuit's circuit_nonoverlap_min_ns, reset_releases from the model's reset test with the corner's delays, and every model parameter in picoseconds. A failing model run or reset test exits with status 1. With `--model-only` (the loop bench) it stops after the model, and with `--delays-only` (the delays bench) after the delays. `--schematic-generator` takes the phase generator from its schematic, without wiring of its own, in place of the drawn one.
+
+The loop's delays come from the extracted top with the generator's sensing inputs cut from the down-shifters that drive them (`model_blocks.sp`): stand-in gates drive the inputs through down-shifters, and the real down-shifters drive a second generator. The kind of generator, the arbiter or the nand latch of commit 8a56fc6, follows from its schematic's nets, and sets the inner nodes that the deck writes and the delays that `loop` takes from them. Each latch's least set pulse comes from races on the drawn generator alone (`model_latch.sp`). In a high race clk rises, the stand-in of g2n falls, and clk falls an offset later, so that phase 1's set pulse grows with the offset; a low race mirrors it. A coarse pass of offsets from 0.2 to 2.6 ns finds where each latch starts to take its pulse, two finer passes narrow it to 10 ps, and the least pulse lies midway between the widest pulse dropped and the narrowest taken. For the nand latch the races also give the set gates' pin delays near those thresholds, and phase 2's least pulse is that of the pulses which the closing edge starts and request 1 ends, where the two requests race.
 
 The sign-off configuration runs phases with `--skip 2` and function with `--skip 3`, because the power-down release takes two clock periods and the first handover has no off-going phase.
 
@@ -53,9 +55,11 @@ All figures are computed before any is printed. A file that is missing, empty, c
 | `flip` | shifter delays for each step and the flip supply |
 | `powerdown` | gate distance from the off rail with pd high, and non-overlap without a clock |
 | `pulses` | the clock edges that each pd release waits for, and which phase starts first |
-| `wiring` | wiring capacitance of each net of the extracted top, leaf subcircuits annotated with it, and the schematic top whose nets carry it |
-| `loop` | the model's delays from the block deck's waveforms, each handover's non-overlap, and the largest difference between model and circuit |
-| `model` | the real-number model run in Icarus, its parameters, its summary line, and the loop budget of each half period |
+| `wiring` | wiring capacitance of each net of the extracted top, leaf subcircuits annotated with it, the schematic top whose nets carry it, the extracted top cut behind a net's drivers, one drawn instance on its own, and an instance drawn from its schematic cell |
+| `loop` | the kinds of phase generator, the model's delays from the block deck's waveforms, each handover's non-overlap, and the largest difference between model and circuit |
+| `races` | the races of the latch deck, each race's set pulses and outcome, each latch's least set pulse and the set gates' race delays |
+| `model` | the real-number model run in Icarus from a folder of its sources, its parameters, its summary line, its pulse test, and the loop budget of each half period |
+| `single_pulses` | the model's single-pulse sweep: each pulse's outcome and overlap, the least non-overlap, the runts and the shortest on time, by the 15 % onset rule |
 | `command` | the command line |
 
 ## Special cases
