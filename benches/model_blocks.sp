@@ -2,7 +2,7 @@ block delays of the clock-phase driver for the model, with the loop cut at the p
 .param vdd=1.8 vdda=3.3
 .param tmax=20p
 .param period=25n start=5n edge=400p
-.param off_delay=3n on_delay=6n late=0.5n
+.param off_delay=3n on_delay=6n late=1n
 .param tstop=116n
 
 * the script that runs this deck includes the corner, the schematic cells and the extracted top cut
