@@ -2,6 +2,7 @@ import csv
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -15,9 +16,11 @@ BEFORE = ROOT / "tests" / "cases" / "model_delays_before" / "{corner}" / "parame
 AFTER = ROOT / "tests" / "cases" / "model_delays_after" / "{corner}" / "parameters.json"
 STEP_NS = 0.01
 
-# first and last overlapping high pulse of the transistor pulse bench on the extracted top of commit
-# 8a56fc6 (design review, case G9), and how near the model must come to each
-TRANSISTOR_NS = {"tt": (2.41, 2.53), "ff_cold": (1.74, 1.84)}
+# first and last overlapping high pulse of the transistor pulse bench on the extracted top before the
+# arbiter, taken at clk as the model's widths are, and how near the model must come to each
+WINDOWS = tomllib.loads((ROOT / "tests" / "cases" / "clock_pulse_windows_before.toml").read_text())
+TRANSISTOR_NS = {corner: (WINDOWS[corner]["high"]["first_ns"], WINDOWS[corner]["high"]["last_ns"])
+                 for corner in ("tt", "ff_cold")}
 TOLERANCE_NS = 0.05
 
 
