@@ -298,10 +298,9 @@ simulations of the extracted netlist of that commit and of its parent.
        latches, and both NMOS gates stayed above half of vdda for 1.34 ns; at tt pulses of 2.42
        to 2.62 ns did the same. The parent circuit fails the same way for 3.05 to 3.20 ns pulses.
      - serious, outside the specified 45 to 55 % duty
-     - Not made yet. The set enables must not overlap, for example set1 on clk and the buffered
-       clk both high and set2 on both low, with a bench that sweeps the pulse width in 20 ps
-       steps around the loop delay.
-     - open, in signoff/pending. The README and the datasheet state the clock requirement.
+     - Made as case G2 below: set enables that need the clock and the buffered clock at their
+       level, and an arbiter whose two grants cannot both pass.
+     - fixed, case G2.
    * - S4
      - Short clk pulses leave runts, the glitch that the chain's RC used to filter: at ff_cold a
        0.8 ns high pulse took g2n down to 63.5 % of vdda. The parent made runts at 1.3 to 1.4 ns.
@@ -329,8 +328,8 @@ Review of the drawn circuit and of the held sample
 --------------------------------------------------
 
 Cases run on the extracted layout of commit ed102b5, together with a plan for the cells beyond the
-specification. The cases that concern the held sample are answered here. The clock-pulse race (the
-project's case S3) and the bottom-plate cell have their own work.
+specification. The cases that concern the held sample and the clock-pulse race (the project's case
+S3) are answered here. The bottom-plate cell has its own work.
 
 .. list-table::
    :header-rows: 1

@@ -437,3 +437,22 @@ on its way to the shifters. The filter is supplied from the other node, which sa
 not block, and its weak output made the hold loop slow to resolve. Each node now has a 1/0.5 hold
 inverter of its own. At the resolving point (2.2736 ns) the grant stayed below 0.34 V and drive1
 within 20 mV of vdd while the node hung at 0.76 to 0.86 V, and the request then went through whole.
+
+Shortest clock pulse lost at the clock input
+--------------------------------------------
+
+On the arbiter's extracted top, the 0.2 ns high pulse of the clock pulse bench, made with the 200 ps
+source edges of the other benches, did not reach clk at ss_cold, so the coarse sweep had one high
+pulse too few, and at the other corners it arrived 51 to 92 ps short. The arbiter's set enable of
+phase 2 loads clk with one more gate, and the core inverter in front of clk narrows a short high
+pulse. The bench now drives its source with 100 ps edges, and the measurement takes a listed width
+within 100 ps of its nominal value and requires each pulse to be wider than the one before. At
+ss_cold the 0.2 ns pulse then reaches clk as 0.115 ns.
+
+Stand-in gate not late at ss_cold
+---------------------------------
+
+The model's delay bench raises its stand-in NMOS gates once after the clock edge that ends their
+request, to measure the release of a request by its own gate seen high. With the arbiter the buffered
+clock that resets request 2 comes later at ss_cold, and a gate raised 0.5 ns after the edge was seen
+high before it, so the loop bench stopped there. The stand-ins now rise 1 ns after the edge.

@@ -6,30 +6,32 @@ transmission gates around a 1 pF MIM sampling capacitor. Phase 1 connects the in
 capacitor's top plate vsamp while clk is high. Phase 2 connects vsamp to the converter pin vout while
 clk is low.
 
-Each request latch is released only when the other phase's 3.3 V NMOS gate is seen low through a
-down-shifter and the other request has been withdrawn. A request is then held until its own gate is
-seen high, so a power-down release gives a whole first pulse. The level shifters and gate buffers
-sit between the latch and the switch gates, inside that loop, so the non-overlap at the gates
-cannot fall below the loop delay at any corner. In the classic generator the cross-coupled NANDs
-take their feedback from their own core-side outputs, and the shifters and buffers sit outside the
-loop. doc/datasheet.rst is the datasheet.
+Each request is set only when the other phase's 3.3 V NMOS gate is seen low through a down-shifter
+and the other request has been withdrawn. A request is then held until its own gate is seen high,
+so a power-down release gives a whole first pulse. The two requests meet in an arbiter whose grants
+cannot both pass, and each set enable needs the clock and the buffered clock at its level, so no
+clock waveform overlaps the phases. The level shifters and gate buffers sit between the arbiter and
+the switch gates, inside that loop, so the non-overlap at the gates cannot fall below the loop
+delay at any corner. In the classic generator the cross-coupled NANDs take their feedback from
+their own core-side outputs, and the shifters and buffers sit outside the loop.
+doc/datasheet.rst is the datasheet.
 
 ```
           core domain (vdd)                                  analog domain (vdda)
 
-clk ─┬─► request latch 1 ─► inverter ────► drive1 ─┬─► level shifter ─► buffer, 3 stages ─► g1n ─┐
-     │     set: g2n seen low, request 2 withdrawn  └─► level shifter ─► buffer, 2 stages ─► g1p ─┤ switch 1: vin to vsamp
-     │     held until g1n is seen high                                                           │
-pd ──┤   pd clears both requests at once; its release waits for two rising clk edges             │ 1 pF MIM: vsamp to vss
-     │                                                                                           │
-     └─► request latch 2 ─► inverter ────► drive2 ─┬─► level shifter ─► buffer, 3 stages ─► g2n ─┤ switch 2: vsamp to vout
-           set: g1n seen low, request 1 withdrawn  └─► level shifter ─► buffer, 2 stages ─► g2p ─┘
+clk ─┬─► arbiter, side 1 ─► filter ─► drive1 ─┬─► level shifter ─► buffer, 3 stages ─► g1n ─┐
+     │     set: clk high, g2n seen low          └─► level shifter ─► buffer, 2 stages ─► g1p ─┤ switch 1: vin to vsamp
+     │     held until g1n is seen high                                                        │
+pd ──┤        ▲ │ each side holds the other off; pd clears both, released after two clk rises │ 1 pF MIM: vsamp to vss
+     │        │ ▼                                                                             │
+     └─► arbiter, side 2 ─► filter ─► drive2 ─┬─► level shifter ─► buffer, 3 stages ─► g2n ─┤ switch 2: vsamp to vout
+           set: clk low, g1n seen low           └─► level shifter ─► buffer, 2 stages ─► g2p ─┘
            held until g2n is seen high
 
-   g1n ─► down-shifter ─► latches            g2n ─► down-shifter ─► latches
+   g1n ─► down-shifter ─► arbiter            g2n ─► down-shifter ─► arbiter
 ```
 
-Each request drives one inverter, which feeds both shifters of its phase. The loop needs no delay of
+Each grant drives one inverter, which feeds both shifters of its phase. The loop needs no delay of
 its own, since the shifters and buffers give the non-overlap, and a shorter loop lets the clock run
 to 80 MHz. A phase turns on when its drive falls, so the shifter outputs fall through their input
 NMOS, the fast edge, and both gates of the switch take that edge. The NMOS-gate buffer has three
