@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .clock_pulses import PHASES, Pulse
 from .crossings import RISING, crossings
 from .errors import MeasureError
 
@@ -13,21 +14,6 @@ PS = 1e-12
 ONSET = 0.15
 RUNT_MARGIN = 0.1
 SETTLED_MARGIN = 0.1
-
-# the phase that a pulse of each level turns on, and the one that is on before it
-PHASES = {"high": (1, 2), "low": (2, 1)}
-
-
-@dataclass
-class Pulse:
-    start: float
-    end: float
-    turned_on: bool = False
-    overlap: float = 0.0
-
-    @property
-    def width(self):
-        return self.end - self.start
 
 
 @dataclass
@@ -66,7 +52,7 @@ def parse(text, level, source="model pulse test"):
         words = line.split()
         try:
             if words[:1] == ["pulse"] and len(words) == 3:
-                pulses.append(Pulse(float(words[1]) * PS, float(words[2]) * PS))
+                pulses.append(Pulse(level, float(words[1]) * PS, float(words[2]) * PS))
             elif words[:1] == ["knee"] and len(words) == 4 and words[1] in knees:
                 knees[words[1]].append((float(words[2]) * PS, float(words[3])))
             else:

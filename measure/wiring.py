@@ -72,31 +72,12 @@ def net_capacitance(path):
 
 def subcircuit(path, name):
     """Ports, device lines and internal nets of one subcircuit of a schematic netlist."""
-    ports = None
-    ended = False
+    ports, rows = _body(path, name)
     devices = []
-    for line in _lines(path):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = words[2:]
-            continue
-        if ports is None:
-            continue
-        if keyword == ".ends":
-            ended = True
-            break
-        if keyword.startswith("*"):
-            continue
-        if not keyword.startswith(("x", "m", "r", "c")):
-            raise MeasureError(f"{path}: {name} holds a line that is not read: {line.strip()}")
-        devices.append(line)
-    if ports is None:
-        raise MeasureError(f"{path}: no subcircuit {name}")
-    if not ended:
-        raise MeasureError(f"{path}: subcircuit {name} has no .ends")
+    for words in rows:
+        if not words[0].lower().startswith(("x", "m", "r", "c")):
+            raise MeasureError(f"{path}: {name} holds a line that is not read: {' '.join(words)}")
+        devices.append(" ".join(words))
     if not devices:
         raise MeasureError(f"{path}: subcircuit {name} has no device")
 
