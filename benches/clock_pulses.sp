@@ -22,7 +22,9 @@ xdut clk pd vin vout vdd vdda 0 clockphase
 xload vout vmid 0 converter_load
 
 .save v(clk) v(pd) v(vdd) v(vdda) v(xdut.g1n) v(xdut.g1p) v(xdut.g2n) v(xdut.g2p)
-.tran 10p {tstop} 0 {tmax}
+* stop off the 10 ps grid: the quiet tail steps along it, and a stop on it left a last step of 2.5e-23 s
+* at ss_cold, which ngspice refuses
+.tran 10p {tstop + 3.7p} 0 {tmax}
 
 .control
 run

@@ -64,6 +64,7 @@ class Result:
     nonoverlap_min: float
     runts: int
     shortest_on: float
+    unsettled: int
 
 
 def analyse(waveform):
@@ -71,8 +72,11 @@ def analyse(waveform):
     kind = sweep_kind(waveform, pulses)
     check_widths(waveform, kind, pulses)
     check_pd(waveform, pulses[0].start)
-    for pulse in pulses:
-        check_settled(waveform, pulse)
+    # a listed sweep counts the pulses that start unsettled, which a circuit that locks up gives, while
+    # a fine sweep needs every start settled to be judged at all
+    unsettled = [pulse for pulse in pulses if not settled(waveform, pulse)]
+    if unsettled and kind not in LISTED_WIDTHS:
+        raise MeasureError(unsettled_message(waveform, unsettled[0]))
 
     # phases on by the onset rule, and where both are on
     phases = phase_intervals(waveform, ONSET)
@@ -100,7 +104,7 @@ def analyse(waveform):
         check_straddle(waveform, kind, pulses)
 
     runts, shortest = gate_figures(waveform)
-    return Result(kind, pulses, overlaps, least_gap(waveform, phases), runts, shortest)
+    return Result(kind, pulses, overlaps, least_gap(waveform, phases), runts, shortest, len(unsettled))
 
 
 def find_pulses(waveform):
@@ -179,19 +183,29 @@ def check_pd(waveform, first_pulse):
         raise MeasureError(f"{waveform.path}: pd is high at {time[high[0]]:.6g} s, after the first rising clk edge")
 
 
-def check_settled(waveform, pulse):
-    # before each pulse the earlier phase must be fully on and the other fully off
+def gate_distances(waveform, pulse):
+    """Each gate's distance from the rail it should sit on as the pulse starts, as a share of vdda."""
     vdda = float(value_at(waveform.time, waveform["vdda"], pulse.start))
     on_phase = PHASES[pulse.level][1]
+    distances = {}
     for gate in GATES:
         level = float(value_at(waveform.time, waveform[gate], pulse.start)) / vdda
         high = (gate[1] == str(on_phase)) == gate.endswith("n")
-        distance = 1 - level if high else level
-        if distance > RUNT_MARGIN:
-            raise MeasureError(
-                f"{waveform.path}: the {pulse.level} clk pulse at {pulse.start:.6g} s does not start from a "
-                f"settled state: {gate} is {distance * 100:.3g} % of vdda from its {'high' if high else 'low'} rail"
-            )
+        distances[gate] = (1 - level if high else level, high)
+    return distances
+
+
+def settled(waveform, pulse):
+    # before each pulse the earlier phase must be fully on and the other fully off
+    return all(distance <= RUNT_MARGIN for distance, _ in gate_distances(waveform, pulse).values())
+
+
+def unsettled_message(waveform, pulse):
+    gate, (distance, high) = max(gate_distances(waveform, pulse).items(), key=lambda item: item[1][0])
+    return (
+        f"{waveform.path}: the {pulse.level} clk pulse at {pulse.start:.6g} s does not start from a "
+        f"settled state: {gate} is {distance * 100:.3g} % of vdda from its {'high' if high else 'low'} rail"
+    )
 
 
 def check_straddle(waveform, kind, pulses):

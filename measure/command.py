@@ -88,6 +88,7 @@ def clock_pulses_bench(directory, skip):
         "nonoverlap_min_ns": result.nonoverlap_min * 1e9,
         "runts": float(result.runts),
         "shortest_on_ns": result.shortest_on * 1e9,
+        "unsettled": float(result.unsettled),
     }
     for level in clock_pulses.PHASES:
         chosen = [pulse for pulse in result.pulses if pulse.level == level]

@@ -314,6 +314,18 @@ def test_unsettled_start_fails(waves, tmp_path, measure):
     assert "does not start from a settled state" in result.stderr
 
 
+def test_unsettled_start_in_a_listed_sweep_is_counted(waves, tmp_path, measure):
+    sweep = Sweep(3)
+    _, start, width = sweep.pulses[5]
+    sweep.turn_ons[(start + width, "g2n")][1] = 0.8
+    sweep.write(waves, tmp_path)
+
+    result = measure("clock_pulses", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["unsettled"] == 1
+
+
 def test_pd_high_during_the_sweep_fails(waves, tmp_path, measure):
     sweep = Sweep(0)
     columns = sweep.columns()

@@ -19,7 +19,7 @@ BENCH is one of the benches below. DIR is the folder that holds the bench output
 | powerdown | `powerdown.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | powerup | `powerup.txt` | pd, vdd, vdda, g1n, g1p, g2n, g2p | gate_off_error_pct, nonoverlap_min_ns |
 | pulses | `pulses.txt` | pd, clk, vdd, vdda, g1n, g1p, g2n, g2p | nonoverlap_min_ns, release_edges_min, phase2_first_count |
-| clock_pulses | `clock_pulses.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p | overlaps, overlap_max_ns, nonoverlap_min_ns, runts, shortest_on_ns, and for each pulse LEVEL_NN_width_ns, LEVEL_NN_on, LEVEL_NN_overlap_ns |
+| clock_pulses | `clock_pulses.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p | overlaps, overlap_max_ns, nonoverlap_min_ns, runts, shortest_on_ns, unsettled, and for each pulse LEVEL_NN_width_ns, LEVEL_NN_on, LEVEL_NN_overlap_ns |
 | sampling | `sampling.txt` | clk, vdd, vdda, g1n, g1p, g2n, g2p, generator, vsamp, vout, reset | sfdr_db, thd_db, sndr_db, enob_bits, spur_order, the same with held_ in front, input_bins, nonoverlap_min_ns |
 | sampling_dc | `sampling_dc.txt` | clk, pd, vdd, vdda, g1n, g1p, g2n, g2p, generator, vin, vsamp | offset_mv, gain_error_pct, residual_max_mv, error_max_mv, error_low_mv, error_high_mv, settling_max_mv, feedthrough_pct |
 
@@ -33,7 +33,7 @@ The sign-off configuration runs phases with `--skip 2` and function with `--skip
 
 clock_pulses judges a gate by its distance from its off rail. An NMOS gate is on above 15 % of vdda and a PMOS gate below 85 %, and a phase is on while either of its gates is on. overlaps counts the intervals in which both phases are on, and overlap_max_ns is the longest of them (0 when there is none). nonoverlap_min_ns is the least signed gap over every handover between the phases by the same rule. A runt is an on-interval of a gate that never comes within 10 % of vdda of its on rail, or a dip of a gate that is on, which leaves that band and comes back without turning off. shortest_on_ns is the shortest on-interval of any gate that ends inside the file.
 
-A pulse is a clk level shorter than 20 ns that follows at least 20 ns of the other level, and its width is taken between clk's 50 % crossings. The file must hold the pulses of one sweep, 27 high and 27 low (the coarse sweep) 41 of one level (a fine sweep) or 13 high (the short sweep), and must go on for at least 20 ns after its last clk edge. Each width of the coarse and the short sweep must lie within 100 ps of its nominal width, since the core inverter that drives clk narrows a 0.2 ns high pulse by up to 85 ps at ss_cold, and each must be wider than the one before. The fine widths must step by 1 ps to within 0.5 ps. pd must be low from the first rising clk edge on. At the start of each pulse the gates of the phase that is on must lie within 10 % of vdda of their on rails, and those of the other phase within 10 % of their off rails. The pulses of each level are numbered in time order, high_01 to low_27. `_on` is 1 when the pulse's phase (phase 1 for a high pulse, phase 2 for a low one) turned on between the pulse's first edge and the next pulse, and `_overlap_ns` is the longest overlap that starts in that span. A fine sweep must straddle a change of outcome: its shortest and its longest pulse must differ in whether their phase turned on or in whether the phases overlapped after them.
+A pulse is a clk level shorter than 20 ns that follows at least 20 ns of the other level, and its width is taken between clk's 50 % crossings. The file must hold the pulses of one sweep, 27 high and 27 low (the coarse sweep) 41 of one level (a fine sweep) or 13 high (the short sweep), and must go on for at least 20 ns after its last clk edge. Each width of the coarse and the short sweep must lie within 100 ps of its nominal width, since the core inverter that drives clk narrows a 0.2 ns high pulse by up to 85 ps at ss_cold, and each must be wider than the one before. The fine widths must step by 1 ps to within 0.5 ps. pd must be low from the first rising clk edge on. At the start of each pulse the gates of the phase that is on must lie within 10 % of vdda of their on rails, and those of the other phase within 10 % of their off rails. A fine sweep fails where a pulse starts otherwise, and the coarse and the short sweep count such pulses as unsettled. The pulses of each level are numbered in time order, high_01 to low_27. `_on` is 1 when the pulse's phase (phase 1 for a high pulse, phase 2 for a low one) turned on between the pulse's first edge and the next pulse, and `_overlap_ns` is the longest overlap that starts in that span. A fine sweep must straddle a change of outcome: its shortest and its longest pulse must differ in whether their phase turned on or in whether the phases overlapped after them.
 
 sampling reads 64 samples from the whole periods after `--skip` (12 in the configuration: two for the release of pd and ten for settling). vsamp is read in the middle of the gap after phase 1 opens, and vout, the converter's node, in the middle of the gap after phase 2 opens, one period later for the same sample. The gates of the opening phase must be within 5 % of vdda of their off rails there and those of the closing phase within 1 %. The converter's reset must be off at both readings and rise once between them. The figures without a prefix are those of vout, and held_ marks those of vsamp. The number of input cycles in the 64 periods comes from the generator's crossings of its mid level and must be a whole number within 0.01 that shares no factor with 64; the spectrum is a plain 64-point transform with no window. SFDR is the fundamental over the largest other bin but DC, THD counts the harmonics of order 2 to 10, SNDR every bin but DC, the effective bits are (SNDR - 1.76 dB) / 6.02 dB, and spur_order is the lowest harmonic order that folds onto the largest spur.
 
