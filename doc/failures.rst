@@ -456,3 +456,16 @@ The model's delay bench raises its stand-in NMOS gates once after the clock edge
 request, to measure the release of a request by its own gate seen high. With the arbiter the buffered
 clock that resets request 2 comes later at ss_cold, and a gate raised 0.5 ns after the edge was seen
 high before it, so the loop bench stopped there. The stand-ins now rise 1 ns after the edge.
+
+Model fault that no longer reached the model
+--------------------------------------------
+
+The planted fault tests/faults/long_shifter_input.patch lengthens the shifter's input NMOS in its
+schematic, and was caught by the model's handover budget while the model's delays came from the
+leaf schematics. Once they came from the extracted top, the patch no longer moved them, and the
+loop bench read the same 2.31 ns at ss_hot with and without it (faults check of the CI run of
+commit 104196d). Drawing the longer devices in the shifter's layout script as well broke its
+wiring, since the script places the terminals for 0.5 um devices. The fault now stands against
+shifter_rise, which it moves from 0.74 ns to 1.26 ns at ss_hot on the shifter's block bench, and
+the model has a planted fault of its own, shifter delays given in the wrong order, which the
+model_agreement row catches.

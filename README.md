@@ -42,37 +42,21 @@ pd clears both requests and sets both flip-flops of the release synchroniser at 
 therefore waits for two rising clk edges however short the pd pulse was, and request 1 always sets
 first.
 
-The clock must keep to the 45 to 55 % duty range. A clk high pulse of about 1.8 ns at ff_cold or
-2.5 ns at tt, far shorter than that range allows, can set both requests at once and overlap the
-phases, because the two set enables overlap for one inverter delay, and a shorter pulse can leave
-a runt. This stays open in signoff/pending (case S3 of doc/design_review.rst). The real-number model
-already describes the generator that fixes it, whose set enables are never open together and whose
-requests are made in an arbiter. That generator is not drawn yet, so the model and loop benches,
-which measure the drawn generator, refuse the generator drawn here, and the model's figures for the
-fixed generator come from its schematic until it is drawn (doc/datasheet.rst, single clock pulses).
+No clock waveform overlaps the phases. A clock edge that comes while a request is being set either
+lets that request through, to be held until its own gate is seen high, or drops it before its grant
+leaves the arbiter, and while the arbiter is undecided neither grant passes. The clock pulse bench
+drives single clk pulses from 0.2 ns to 10 ns, high and low, each from a settled level, and counts
+an off gate as on once it has moved 15 % of vdda from its off rail. At tt and ff_cold it also steps
+pulses by 1 ps across the width at which the arbiter resolves.
 
-The clock pulse bench drives single clk pulses, high and low, each from a settled level, and counts
-an off gate as on once it has moved 15 % of vdda from its off rail. `make clock-pulses` on commit
-ccf062f gave the windows below, with widths taken at clk's 50 % crossings. tt and ff_cold were swept
-in 1 ps steps about each edge, and the other corners come from the coarse sweep alone, whose steps
-there are 0.1 ns below 3 ns and 0.2 ns above. tests/cases/clock_pulse_windows_before.toml holds the
-windows of tt and ff_cold.
+@@README_PULSES@@
 
-| corner | high pulses that overlap | largest overlap | low pulses that overlap |
-|---|---|---|---|
-| tt | 2.394 to 2.528 ns | 2.12 ns | 2.6275 ns only, by 1.74 ns |
-| ff_cold | 1.718 to 1.832 ns | 1.58 ns | none |
-| ss_hot | 3.59 ns, with 3.39 and 3.79 ns clean | 2.78 ns | none |
-| ss_cold | 3.37 ns, with 3.17 and 3.57 ns clean | 2.51 ns | none |
-| fs_cold | 2.59 and 2.69 ns, with 2.49 and 2.79 ns clean | 1.89 ns | none |
-
-A window opens where the pulse first turns phase 1 on. Near that edge the outcome alternates from one
-picosecond to the next (2.395 and 2.397 ns were clean at tt, 1.719 ns at ff_cold). The edges also
-depend on what came before by a few picoseconds: a 2.526 ns pulse at tt overlapped after a run of
-overlapping pulses but not after whole clock periods, and the gates differed by a few microvolts
-as the two pulses began. A 10 ps time step in place of 20 ps moved both edges at tt by less than
-1 ps. A low pulse overlaps only where it is just long enough to turn phase 2 on. No run left a runt
-by the rule of the bench, a gate that turns on without coming within 10 % of vdda of its on rail.
+The 45 to 55 % duty range still buys the rest of the specification: each phase-1 pulse inside the
+clock's high time, whole pulses on the gates, a switch closed for most of its half period, and the
+figures that are anchored to the clock edges. A shorter clk level can shorten or drop the phase that
+is on. Before the arbiter, high pulses of 2.394 to 2.528 ns at tt and 1.718 to 1.832 ns at ff_cold
+(widths at clk) overlapped the phases by up to 2.12 ns (`make clock-pulses` on commit ccf062f, case
+G2 of doc/design_review.rst, windows in tests/cases/clock_pulse_windows_before.toml).
 
 ## Layout
 
@@ -286,22 +270,26 @@ took 16 min 56 s on 8 cores and 120.6 CPU minutes, about 60 minutes on 2 cores (
 `signoff run signoff/clockphase.toml` judges every locked row, and the project rows below, on the
 extracted netlist of the drawn top at the five corners. `signoff run signoff/clockphase_drawn.toml`
 runs DRC, LVS and extraction of the top and holds its least non-overlap at tt, ss_cold and ff_cold.
-Three planted faults, each a patch that the faults check applies to a copy, must be caught:
+Five planted faults, each a patch that the faults check applies to a copy, must be caught:
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/unmirrored_shifter_drop.patch | the drop from each shifter output to its buffer is drawn for phase 1 only | LVS of the drawn top |
 | tests/faults/long_shifter_limiter.patch | the shifter's current limiters are drawn 1.5 um long | the row shifter_rise |
-| tests/faults/long_shifter_input.patch | the shifter's input NMOS are drawn 1.5 um long | the row loop_handover_max, on the model's non-overlap |
+| tests/faults/long_shifter_input.patch | the shifter's input NMOS are 1.5 um long in its schematic | the row shifter_rise |
+| tests/faults/swapped_shifter_delays.patch | the model takes the phase-1 NMOS-gate shifter's rise delay for its fall | the row model_agreement |
+| tests/faults/uncoupled_arbiter.patch | the arbiter is drawn without its cross-coupling, in schematic and layout | the row pulse_short_overlaps |
 
-The third fault moves the model: the longer input devices slow the shifter, whose delays the model
-takes as parameters from its block run, and the loop bench, which runs the blocks and the model
-alone, reads a largest non-overlap of 3.45 ns at ss_hot against the handover budget of 2.8 ns.
+The model takes its delays from the extracted top, so a slip in a leaf schematic alone no longer
+reaches it, and the model's own fault is planted in the model. Without its cross-coupling each side
+of the arbiter is a latch of its own, and a high pulse that ends after request 1 is granted but
+before g1n is seen high lets request 2 set as well.
 
-A fourth patch, tests/faults/model_overlapping_enables.patch, is applied by the model's pulse test
-in `make test`. It puts the set gates and nand latches of the generator drawn here back into a copy
-of the model, whose high-pulse sweep must then overlap within 50 ps of the transistors' windows at
-tt and ff_cold, while the model itself, with the fixed generator's delays, must never overlap.
+A sixth patch, tests/faults/model_overlapping_enables.patch, is applied by the model's pulse test
+in `make test`. It puts the set gates and NAND latches of the generator before the arbiter back
+into a copy of the model, whose high-pulse sweep must then overlap within 50 ps of the transistor
+windows recorded before the arbiter at tt and ff_cold, while the model itself, with the arbiter's
+delays, must never overlap.
 
 The phase generator is transistor-level, because its delays are its function and a logic
 synthesiser would remove them. The driver therefore has no synthesised logic, and the
