@@ -110,11 +110,8 @@ Operating conditions
    * - clock duty
      - 45 to 55 %
 
-clk must have no high or low time far below the duty range. A clk high pulse of 1.718 to 1.832 ns
-at ff_cold, 2.394 to 2.528 ns at tt or about 3.6 ns at ss_hot sets both requests at once, because
-the two set enables overlap for one inverter delay, and the phases overlap for up to 2.8 ns, with an
-off gate counted as on from 15 % of vdda (``make clock-pulses`` on commit ccf062f). At tt a low
-pulse of 2.6275 ns did the same. A pulse shorter than the loop can leave a runt on the gates. The fix, set enables that cannot overlap, is not built yet.
+No clk pulse of any width overlaps the phases (section Clock pulses of any width). Outside the duty
+range the phases can be shortened or dropped, and the figures below hold only inside it.
 
 Every figure below is taken at five corners. tt is typical process at 27 C, 1.8 V and 3.3 V.
 ss_hot (85 C) and ss_cold (-40 C) are slow process at 1.6 V and 3.0 V with high passives. ff_cold is
@@ -148,15 +145,15 @@ the last crossing of either gate.
 
 The plot shows the four gates around both handovers at tt on the extracted netlist, at 40 MHz with
 45 % duty (``make plots``, which runs the phases bench through ``signoff sim`` and draws with
-doc/plots/gates.py, on commit b8612e1). The non-overlap there is 1.71 ns at the rising edge and
-1.72 ns at the falling edge.
+doc/plots/gates.py, on commit 16e2d06). The non-overlap there is 1.61 ns at the rising edge and at
+the falling edge.
 
 Electrical characteristics
 --------------------------
 
 Each figure names its source and its run. Extracted figures are from the extracted netlist of the
 drawn top, with its wiring capacitance, in ``signoff run signoff/clockphase.toml`` of ``.ci/run``
-on a clean clone of commit a4fe757. The level shifter's figures are from its schematic in
+on a clean clone of commit 104196d. The level shifter's figures are from its schematic in
 the same run, because those benches instance the shifter alone. Min and max are over the five
 corners and name the corner, and typ is tt.
 
@@ -171,15 +168,15 @@ corners and name the corner, and typ is tt.
      - Source
    * - Least non-overlap
      - 40 MHz, 45 and 55 % duty
-     - 1.27 ns, ff_cold
-     - 1.71 ns
-     - 2.55 ns, ss_cold
+     - 1.18 ns, ff_cold
+     - 1.60 ns
+     - 2.33 ns, ss_hot
      - extracted
    * - Largest non-overlap
      - 40 MHz, 45 and 55 % duty
-     - 1.28 ns, ff_cold
-     - 1.72 ns
-     - 2.57 ns, ss_cold
+     - 1.19 ns, ff_cold
+     - 1.61 ns
+     - 2.34 ns, ss_hot
      - extracted
    * - Gate skew, NMOS to PMOS gate of a switch
      - vin at 0 V, vdda/2 and vdda
@@ -189,15 +186,15 @@ corners and name the corner, and typ is tt.
      - extracted
    * - Least non-overlap at 80 MHz
      - 45 and 55 % duty
-     - 1.27 ns, ff_cold
-     - 1.71 ns
-     - 2.55 ns, ss_cold
+     - 1.18 ns, ff_cold
+     - 1.60 ns
+     - 2.33 ns, ss_hot
      - extracted
    * - Track error
      - sine of fclk/64 through 50 ohm
      - 1.03 mV, ff_cold
      - 1.97 mV
-     - 4.30 mV, ss_cold
+     - 4.34 mV, ss_cold
      - extracted
    * - Switch on-resistance
      - 0 V to vdda, ss_hot only
@@ -208,7 +205,7 @@ corners and name the corner, and typ is tt.
    * - Power from both supplies
      - 40 MHz, tt only
      -
-     - 0.669 mW
+     - 0.675 mW
      -
      - extracted
    * - Shifter rise delay
@@ -219,15 +216,15 @@ corners and name the corner, and typ is tt.
      - level shifter schematic
    * - Model's least non-overlap
      - 40 MHz, 45 and 55 % duty
-     - 1.29 ns, ff_cold
-     - 1.71 ns
-     - 2.52 ns, ss_cold
+     - 1.18 ns, ff_cold
+     - 1.59 ns
+     - 2.31 ns, ss_hot
      - model
    * - Model against extracted circuit
      - largest difference in non-overlap
-     - 2.4 ps, tt
-     - 2.4 ps
-     - 24.3 ps, ss_hot
+     - 7.4 ps, ff_cold
+     - 11.1 ps
+     - 21.5 ps, ss_cold
      - model and extracted
 
 Mismatch
@@ -246,8 +243,8 @@ Over 100 mismatch samples with a fixed seed, in the same run:
      - Source
    * - Least non-overlap
      - ff_cold
-     - 1.26 ns
-     - 7.0 ps
+     - 1.18 ns
+     - 6.0 ps
      - mean less 4 sigma at least 0.6 ns
      - extracted
    * - Flip supply, each of 4 shifters
@@ -278,12 +275,11 @@ both at 3.6 V (``make plots``, doc/plots/flip.py, on commit b8612e1).
 Clock frequency and duty
 ------------------------
 
-The real-number model (model/clockphase.sv) takes every delay of the loop from block simulations at
-the corner. The loop's delays come from the extracted top, whose phase generator senses stand-ins
-for the gates, and the figures below were made before that, from the leaf schematics loaded with the
-extracted wiring of their drawn instances. A half period must hold the whole loop: the off-going phase's turn-off, the handover to the other
-NMOS gate, and the on-going gate seen high, which releases its request's hold. When the clock edge
-comes first, the request is withdrawn late, the gates slip against the clock and a pulse is lost.
+The real-number model (model/clockphase.sv) takes every delay of the loop from the extracted top at
+the corner, whose phase generator senses stand-ins for the gates. A half period must hold the whole
+loop: the off-going phase's turn-off, the handover to the other NMOS gate, and the on-going gate
+seen high, which releases its request's hold. When the clock edge comes first, the request is
+withdrawn late, the gates slip against the clock and a pulse is lost.
 
 .. list-table::
    :header-rows: 1
@@ -294,76 +290,119 @@ comes first, the request is withdrawn late, the gates slip against the clock and
      - First failing frequency, 45 and 55 % duty
      - Least non-overlap below it (ns)
    * - tt
-     - 3.70
+     - 3.55
      - above 100 MHz
      - above 100 MHz
-     - 1.71
+     - 1.59
    * - ss_hot
-     - 5.24
+     - 5.05
      - 94 MHz
      - 86 MHz
-     - 2.46
+     - 2.31
    * - ss_cold
-     - 4.99
-     - 98 MHz
-     - 88 MHz
-     - 2.52
+     - 4.77
+     - 100 MHz
+     - 90 MHz
+     - 2.30
    * - ff_cold
-     - 2.78
+     - 2.64
      - above 100 MHz
      - above 100 MHz
-     - 1.29
+     - 1.18
    * - fs_cold
-     - 3.96
+     - 3.76
      - above 100 MHz
      - above 100 MHz
-     - 1.99
+     - 1.84
 
 .. image:: model_sweep.png
 
-The sweep runs the model from 1 to 100 MHz at 40 to 60 % duty, 20 clock periods a point
-(``make model-sweep`` on commit b8612e1, which runs the loop bench at each corner for the
-parameters and then model/sweep.py). The non-overlap stays flat up to the frequency at which the
-loop no longer fits in the shorter half period. At 80 MHz with 45 % duty the high time is 5.63 ns,
-and the longest loop, 5.24 ns at ss_hot, fits in it. The extracted circuit agrees: the 80 MHz
-stretch row is met at every corner, with 1.27 ns at ff_cold. The margin at ss_hot is small. There
-phase 1 turns on 0.19 ns before clk falls, and 0.135 ns before it in the worst of 20 mismatch
-samples (runs of the design review on the extracted netlist of commit 464a7b2). doc/failures.rst
-gives the loop before and after it was shortened for this.
+The sweep runs the model from 1 to 100 MHz at 40 to 60 % duty, 20 clock periods a point (the loop
+bench at each corner from ``make model-runts`` on commit c1003e9, then model/sweep.py on the same
+parameters, into doc/model_sweep.csv and doc/model_sweep.png). The non-overlap stays flat up to the
+frequency at which the loop no longer fits in the shorter half period. At 80 MHz with 45 % duty the
+high time is 5.63 ns, and the longest loop, 5.05 ns at ss_hot, fits in it. The extracted circuit
+agrees: the 80 MHz stretch row is met at every corner, with 1.18 ns at ff_cold. At ss_hot phase 1
+turns on 0.30 ns before clk falls with 45 % duty, and phase 2 0.64 ns before clk rises with 55 %,
+against 0.19 ns before the arbiter (ngspice runs of the extracted top of commit 1dc78f3, whose
+layout main still has). doc/failures.rst gives the loop before and after it was shortened for 80
+MHz, and the arbiter's reset path.
 
 The model agrees with the extracted circuit on the non-overlap at 40 MHz, 45 and 55 % duty, within
-24.3 ps at every corner (row model_agreement, limit 150 ps, model bench in the same run).
+21.5 ps at every corner (row model_agreement, limit 150 ps, model bench in the CI run of commit
+104196d).
 
-Single clock pulses
--------------------
+Clock pulses of any width
+-------------------------
 
-A falling clk edge that arrives while request 1 is being set can leave both requests set in the
-generator built here. Each set gate takes one clock node, the buffered clock for phase 1 and the
-inverted clock for phase 2, and at a falling edge the inverted clock rises one inverter delay before
-the buffered clock falls, so both set gates are open together. The fixed generator opens each set
-enable only while the clock and the buffered clock are both at its level, so the two enables are
-never open together. Its requests are made in an arbiter whose nodes keep each other off, and a
-filter passes neither grant while the two nodes are near each other, so that a metastable moment
-delays a phase and never starts both.
+No clock waveform overlaps the phases. Each set enable needs the clock and the buffered clock at its
+level, so the two are never open together, and the arbiter passes at most one grant. A clock edge
+that comes while a request is being set either lets that request through, to be held until its own
+gate is seen high, or drops it before its grant leaves the filter, and while the arbiter is
+undecided neither grant passes. A clk level shorter than the loop can still shorten or swallow the
+phase that is on, and near the width at which the arbiter resolves the next phase starts late.
 
-The real-number model describes the fixed generator: the inverted, buffered and reinverted clocks
+The clock pulse bench drives single clk pulses from 0.2 ns to 10 ns, high and low, each from a
+settled level, through the core inverter with 100 ps source edges, and counts an off gate as on once
+it has moved 15 % of vdda from its off rail. At tt and ff_cold it also steps pulses by 1 ps across
+the width at which the arbiter resolves, high and low, and each of those sweeps must straddle a
+change of outcome. A gap is the least time from the last gate of one phase within 15 % of vdda of
+its off rail to the first gate of the other leaving it. The figures are from the extracted top in
+the CI run of commit 104196d, and at ss_cold, whose coarse run stopped there on a time step at its
+last point, from ``signoff sim`` of the same bench on commit 16e2d06, which ends the run off the
+time grid.
+
+.. list-table:: Single clock pulses on the extracted top
+   :header-rows: 1
+
+   * - Corner
+     - Coarse sweep: overlaps, least gap
+     - 1 ps sweeps, high and low: least gap
+     - Runts, shortest on time
+   * - tt
+     - 0, 1.456 ns
+     - 1.459 and 1.459 ns
+     - 0, 2.05 ns
+   * - ss_hot
+     - 0, 2.145 ns
+     -
+     - 3, 2.88 ns
+   * - ss_cold
+     - 0, 2.193 ns
+     -
+     - 0, 2.55 ns
+   * - ff_cold
+     - 0, 1.063 ns
+     - 1.065 and 1.065 ns
+     - 0, 1.53 ns
+   * - fs_cold
+     - 0, 1.764 ns
+     -
+     - 0, 1.97 ns
+
+The runts at ss_hot are dips of the gates that are on, down to 79 % of vdda on g2n after the shortest
+high pulses, which turn phase 2 off part way and back on. The 1 ps sweeps resolved at source widths
+near 2.345 ns (high) and 2.285 ns (low) at tt, and 1.715 ns and 1.665 ns at ff_cold, and their least
+gap is that of a normal handover, so the arbiter's late resolution did not shorten any gap that the
+sweep found. On the wired schematic, with estimated wiring on the arbiter's own nets, the arbiter held a
+node at 0.76 to 0.86 V for about 0.5 ns at the resolving width while its grant stayed below 0.34 V
+and the drive within 20 mV of vdd (doc/failures.rst).
+
+The 45 to 55 % duty range still buys the rest of the specification: each phase-1 pulse inside the
+clock's high time, whole pulses on the gates, a switch closed for most of its half period, and the
+figures that are anchored to the clock edges (non-overlap limits, skew and track error).
+
+The real-number model describes the same generator: the inverted, buffered and reinverted clocks
 one inverter delay apart, the two set enables, request latches that a set pulse of a least width
 flips, and the arbiter. The loop's delays come from the extracted top, and each latch's least set
 pulse from races on the drawn generator alone, in which clk ends the set pulse at a swept time after
 the stand-in of the other phase's gate has fallen. The model decides every set pulse at once, so it
-cannot show metastability, which is left to the transistor benches.
+cannot show metastability, which is left to the transistor bench. Its pulse sweep (``make
+model-runts`` on commit c1003e9, into doc/model_runts.csv) runs single high and low pulses, each from
+a settled level, from 0.1 ns to 25 ns in 10 ps steps, one Icarus run for each corner and kind, with
+the same 15 % rule.
 
-The pulse sweep (``make model-runts``, model/runts.py) runs single high pulses and single low
-pulses, each from a settled level, from 0.1 ns to 25 ns in 10 ps steps, one Icarus run for each
-corner and kind. An off gate counts as on once it has moved 15 % of vdda from its off rail, and a
-gate pulse that does not come within 10 % of vdda of its on rail is a runt. The fixed generator is
-not drawn yet, so its delays below come from its schematic, without wiring of its own, in the
-extracted top of the present layout (bench delays_schematic_generator on commit d20f549 with the
-generator of commit ec592c6, then model/runts.py, into doc/model_runts.csv). Its schematic delays
-are shorter than drawn ones would be, about half for its clock inverters, so these figures are
-those of the model and will move once its layout gives the generator's nets their wiring.
-
-.. list-table:: Model with the fixed generator, 2491 pulses of each kind
+.. list-table:: Model pulse sweep, 2491 pulses of each kind at each corner
    :header-rows: 1
 
    * - Corner
@@ -375,78 +414,73 @@ those of the model and will move once its layout gives the generator's nets thei
    * - tt
      - high
      - 0
-     - 1.384 ns
+     - 1.442 ns
      - 0
-     - 1.911 ns
+     - 2.086 ns
    * - tt
      - low
      - 0
-     - 1.384 ns
+     - 1.442 ns
      - 0
-     - 1.910 ns
+     - 2.086 ns
    * - ss_hot
      - high
      - 0
-     - 2.016 ns
+     - 2.110 ns
      - 0
-     - 2.632 ns
+     - 2.902 ns
    * - ss_hot
      - low
      - 0
-     - 2.016 ns
+     - 2.110 ns
      - 0
-     - 2.631 ns
+     - 2.900 ns
    * - ss_cold
      - high
      - 0
-     - 2.096 ns
+     - 2.159 ns
      - 0
-     - 2.263 ns
+     - 2.569 ns
    * - ss_cold
      - low
      - 0
-     - 2.096 ns
+     - 2.159 ns
      - 0
-     - 2.263 ns
+     - 2.570 ns
    * - ff_cold
      - high
      - 0
-     - 1.019 ns
+     - 1.057 ns
      - 0
-     - 1.427 ns
+     - 1.558 ns
    * - ff_cold
      - low
      - 0
-     - 1.019 ns
+     - 1.057 ns
      - 0
-     - 1.427 ns
+     - 1.558 ns
    * - fs_cold
      - high
      - 0
-     - 1.669 ns
+     - 1.736 ns
      - 0
-     - 1.755 ns
+     - 1.984 ns
    * - fs_cold
      - low
      - 0
-     - 1.669 ns
+     - 1.736 ns
      - 0
-     - 1.753 ns
+     - 1.983 ns
 
-No pulse of either kind overlaps the phases or leaves a runt in the model. A set pulse that a latch
-drops ends before its request reaches the gates, and one that it takes is held until its own gate is
-seen high, which gives a whole pulse.
-
-The model can race. A patch that puts the set gates and nand latches of the generator built here
-back into a copy of the model (tests/faults/model_overlapping_enables.patch, applied by
-tests/test_model_pulses.py in ``make test``) makes it overlap the phases after high pulses of 2.39
-to 2.52 ns at tt and 1.73 to 1.83 ns at ff_cold, with this circuit's delays (bench delays on commit
-d20f549). The transistors on the extracted layout overlap from 2.41 to 2.53 ns and from 1.74 to
-1.84 ns (case G9 of the architecture's design review), and the test holds each end of the model's
-window within 50 ps of them. At the other corners the patched model overlaps from 3.50 to 3.66 ns
-at ss_hot, 3.32 to 3.51 ns at ss_cold and 2.54 to 2.68 ns at fs_cold. It overlaps after no low
-pulse, because at a rising clk edge the inverted clock closes phase 2's set gate before the buffered
-clock opens phase 1's.
+The model can race. A patch that puts the set gates and NAND latches of the generator before the
+arbiter back into a copy of the model (tests/faults/model_overlapping_enables.patch, applied by
+tests/test_model_pulses.py in ``make test``) makes it overlap the phases after high pulses of 2.39 to
+2.52 ns at tt and 1.73 to 1.83 ns at ff_cold, with that circuit's delays (bench delays on commit
+d20f549). The transistor bench on that circuit overlapped from 2.394 to 2.528 ns and from 1.718 to
+1.832 ns (widths at clk), and the test holds each end of the model's window within 50 ps of them.
+At the other corners the patched model overlaps from 3.50 to 3.66 ns at ss_hot, 3.32 to 3.51 ns at
+ss_cold and 2.54 to 2.68 ns at fs_cold. Without the patch, and with the arbiter's delays, it finds
+no overlap.
 
 Power-down and power-up
 -----------------------
@@ -473,14 +507,14 @@ pulse was, and request 1 always sets first. The first phase-1 pulse is therefore
      - extracted
    * - pd released at 8 points over the period, both supply orders
      - least non-overlap
-     - 1.71 ns
-     - 1.27 ns, ff_cold
+     - 1.61 ns
+     - 1.18 ns, ff_cold
      - at least 1 ns
      - extracted
    * - pd pulses of 2 and 10 ns ending near either clock edge
      - least non-overlap
-     - 1.71 ns
-     - 1.27 ns, ff_cold
+     - 1.60 ns
+     - 1.18 ns, ff_cold
      - at least 1 ns
      - extracted
    * - the same pulses
@@ -503,8 +537,8 @@ pulse was, and request 1 always sets first. The first phase-1 pulse is therefore
      - extracted
    * - the same power-up
      - least non-overlap after pd falls
-     - 1.71 ns
-     - 1.27 ns, ff_cold
+     - 1.60 ns
+     - 1.18 ns, ff_cold
      - at least 1 ns
      - extracted
 
@@ -530,7 +564,10 @@ sampling, in which a switch on the capacitor's other plate opens first at a fixe
 the part of the injection that depends on vin. A bootstrapped input switch, whose gate follows vin,
 holds its resistance nearly constant. Both are options that are not built yet.
 
-The figures come from two benches on the extracted top (``make sampling`` on commit 6702f13). The
+The figures come from two benches on the extracted top (``make sampling`` on commit 6702f13, before
+the arbiter). The CI run of commit 104196d, with the arbiter, repeats the rows at tt and the worst
+corners within 0.1 dB and 0.1 mV: 41.93 dB at 31/64 and 14.43 mV of residual at tt, 39.57 dB at
+ss_hot, 19.16 mV at ff_cold, and 1.43 % and 1.58 % of feedthrough. The
 sine bench drives a coherent sine of 0.1 V to vdda - 0.1 V through 50 ohm at 7/64 and 31/64 of a
 40 MHz clock and takes 64 samples after two periods for the release of pd and ten for settling. It
 reads vsamp in the middle of the gap after phase 1 opens, and the converter's node in the middle of

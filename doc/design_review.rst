@@ -361,6 +361,30 @@ S3) are answered here. The bottom-plate cell has its own work.
        and are listed in signoff/pending. On the layout of commit ed102b5 the same benches gave
        -77.7 mV and +118.2 mV at tt, an SFDR of vsamp at 31/64 of 39.9 dB at ss_hot and 42.1 dB at
        tt, and 2.64 % of feedthrough, close to the figures above.
+   * - G2
+     - Any falling clk edge that arrives while request 1 is being set overlaps the phases, whether
+       it ends a short high pulse or starts a short low pulse inside a high half period. The
+       inverted clock rose one inverter delay before the buffered clock fell, so both set enables
+       were open together. On the extracted top before the fix, high pulses of 2.394 to 2.528 ns at
+       tt, 1.718 to 1.832 ns at ff_cold and about 3.6 ns at ss_hot (widths at clk) overlapped the
+       phases by up to 2.12, 1.58 and 2.78 ns, and a 2.6275 ns low pulse at tt by 1.74 ns, with an
+       off gate counted as on from 15 % of vdda (``make clock-pulses`` on commit ccf062f).
+     - serious, outside the specified 45 to 55 % duty
+     - The set gates and request latches are replaced by an arbiter. Each set enable is a NOR3 of
+       the clock, the buffered clock and pd. Each arbiter node is a complex gate, held by its own
+       inverter, whose stack stands on the other node and which the other node pulls up, so a
+       granted request keeps the other off. Each grant leaves through a filter, an inverter of its
+       node supplied from the other node. The arbiter's turn-off edge runs through one PMOS of its
+       own, so the loop is shorter than before (doc/failures.rst).
+     - The clock_pulses rows in ``.ci/run``: a coarse sweep of single high and low pulses from 0.2
+       to 10 ns at every corner, 1 ps sweeps across the width at which the arbiter resolves at tt
+       and ff_cold, high and low, each of which must straddle a change of outcome, and a short sweep
+       that the planted fault tests/faults/uncoupled_arbiter.patch reruns. CI run of commit 104196d
+       (ss_cold's coarse sweep from ``signoff sim`` on commit 16e2d06): no overlap at any corner,
+       least gap 1.063 ns at ff_cold by the 15 % rule, 1.065 ns in the 1 ps sweeps there. The
+       fault overlapped by 0.39 ns at tt and 0.27 ns at ff_cold on the short sweep. A set enable
+       taken from the clock alone, tried first as the planted fault on the wired schematic, gave no
+       overlap, because the arbiter alone kept the requests apart.
    * - G3
      - The converter's stand-in, 1 pF never reset behind vout, keeps about 0.41 of the last sample,
        so vout is a first-order filter of the samples. That lifts the second harmonic of a 31/64
@@ -375,3 +399,19 @@ S3) are answered here. The bottom-plate cell has its own work.
        41.90 dB from vsamp after both two and ten periods. With the never-reset load of the
        earlier benches on a copy of the deck, 35.6 dB and 35.2 dB from vout, with the second
        harmonic the largest spur, and 41.90 dB from vsamp.
+   * - G9
+     - The model could not race, so a sweep on it could not fail. It had one buffered clock node for
+       both set enables, took each set as one inertial delay, and saw the other request withdrawn
+       at once.
+     - serious, in the plan
+     - The model describes the arbiter: the inverted, buffered and reinverted clocks one inverter
+       delay apart, the two set enables, request latches that a set pulse of a least width flips,
+       and arbiter nodes that keep each other off. Its delays come from the extracted top with the
+       loop cut at the generator's sensing inputs, and the least set pulses from races on the drawn
+       generator alone. It cannot show metastability, which the transistor bench covers.
+     - tests/test_model_pulses.py in ``make test`` applies tests/faults/model_overlapping_enables.patch,
+       which restores the set gates and latches before the arbiter, to a copy of the model. With the
+       delays of that circuit it overlaps after high pulses of 2.39 to 2.52 ns at tt and 1.73 to
+       1.83 ns at ff_cold, within 50 ps of the transistor windows of commit ccf062f, and without the
+       patch it never overlaps. ``make model-runts`` on commit c1003e9: no overlap and no runt in
+       2491 high and 2491 low pulses at any corner, least non-overlap 1.057 ns at ff_cold.

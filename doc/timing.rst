@@ -210,18 +210,18 @@ took 47 s of CPU time.
 Whole run
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit a4fe757, with every row on the extracted netlist,
-took 16 min 56 s of wall time on the 8-core development machine and 120.6 CPU minutes (119.0 min
-user, 1.6 min system); signoff's spec stage took 936 s of the wall time. Each ngspice run takes one
-thread, so a 2-core machine needs about 60 minutes, within CI's limit of 120 minutes. The sampling
-benches at tt and at their worst corners added 14.9 minutes of runs to the 112.7 CPU minutes of
-commit 7c21c0b, and the other benches took about 7 minutes less than in that run. The run of
-commit a007235, before the loop was shortened, took 30 min 14 s and 220 CPU minutes: the shorter
-loop's faster edges cut the time of every whole-circuit bench by half or more, while the flip
-bench's 31 supply steps in place of 9 added about 11 minutes.
+The whole ``.ci/run`` on a clean clone of commit 104196d, with every row on the extracted netlist,
+took 25 min 41 s of wall time on the 8-core development machine and 180.5 CPU minutes (178.3 min
+user, 2.1 min system), within the budget of 200; a 2-core machine needs about 90 minutes, within
+CI's limit of 120 minutes. The clock pulse bench added 23.9 minutes of runs, its coarse sweep at
+five corners, four 1 ps sweeps and the short sweep, and the model bench now takes its delays from
+the extracted top, about 1.5 minutes more at each corner. That run stopped on three items that were
+then mended (doc/failures.rst): the coarse clock-pulse run at ss_cold, two planted faults that no
+longer gave a figure or reached the model. The run of commit a4fe757, before the arbiter, took 16
+min 56 s and 120.6 CPU minutes.
 
-``make schematic`` on commit 91b4a39, with its extraction and 27 runs at ``-j 3``, took 3 min 36 s of
-wall time and 9.4 CPU minutes. ``make sampling``, 15 runs at ``-j 6``, took about 9 minutes of wall
+``make schematic`` on commit 16e2d06, with its extraction and 31 runs at ``-j 3``, ran beside other
+benches, so its time was not taken. ``make sampling``, 15 runs at ``-j 6``, took about 9 minutes of wall
 time on commit 6702f13.
 
 ``make clock-pulses`` on commit ccf062f, the coarse sweep at five corners at ``-j 3`` and then six
@@ -231,7 +231,7 @@ minutes, each the user time of a ``signoff sim`` call with ``-j 1`` beside one o
 same circuit and stimulus. The fine run took 2.6 CPU minutes at a 10 ps step.
 
 The time of each bench is the sum over its runs, taken from the file times of the run folders of
-the CI run of commit a4fe757:
+the CI run of commit 104196d:
 
 .. list-table::
    :header-rows: 1
@@ -242,52 +242,56 @@ the CI run of commit a4fe757:
      - Longest run
    * - flip (ss_cold and fs_cold, 100 samples each, 31 supply steps)
      - 200
-     - 42.3
-     - 14 s
+     - 48.3
+     - 24 s
+   * - clock_pulses (coarse at five corners, four 1 ps sweeps, short at five corners)
+     - 14
+     - 23.9
+     - 161 s
    * - phases (10 at 40 MHz, 10 at 80 MHz, 100 mismatch samples, 1 for power)
      - 121
-     - 19.3
-     - 12 s
+     - 21.0
+     - 18 s
    * - sampling (tt at both frequencies, ff_cold at 7/64, ss_hot and ss_cold at 31/64)
      - 5
-     - 12.3
-     - 151 s
+     - 17.6
+     - 216 s
    * - powerdown
      - 5
-     - 11.8
-     - 147 s
+     - 13.9
+     - 173 s
    * - function
      - 5
-     - 9.6
-     - 121 s
+     - 12.2
+     - 158 s
    * - powerup (forced latches)
      - 30
-     - 8.5
-     - 19 s
+     - 10.6
+     - 30 s
    * - pulses
      - 5
-     - 6.9
-     - 85 s
+     - 8.9
+     - 113 s
+   * - model (delays from the extracted top, the model and the whole circuit at two duties)
+     - 5
+     - 6.1
+     - 75 s
+   * - loop (delays and model)
+     - 5
+     - 4.7
+     - 63 s
    * - sampling_dc (tt and ff_cold)
      - 2
-     - 2.6
-     - 79 s
-   * - model (blocks, model and the whole circuit at two duties)
-     - 5
-     - 2.6
-     - 32 s
-   * - loop (blocks and model)
-     - 5
-     - 0.9
-     - 11 s
+     - 3.9
+     - 120 s
    * - level_shifter (shifter_rise)
      - 5
-     - 0.4
-     - 5 s
+     - 0.5
+     - 7 s
    * - ron
      - 1
-     - 0.3
-     - 21 s
+     - 0.4
+     - 25 s
 
 Turn-off order
 --------------
