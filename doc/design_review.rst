@@ -415,3 +415,10 @@ S3) are answered here. The bottom-plate cell has its own work.
        1.83 ns at ff_cold, within 50 ps of the transistor windows of commit ccf062f, and without the
        patch it never overlaps. ``make model-runts`` on commit c1003e9: no overlap and no runt in
        2491 high and 2491 low pulses at any corner, least non-overlap 1.057 ns at ff_cold.
+
+Minor cases on the arbiter: a metastable moment must delay a phase and never start both, which the
+model cannot show, so the filter holds both grants off while the arbiter nodes are near each other
+and the 1 ps sweeps at tt and ff_cold cross its resolving width (no overlap, least gap 1.065 ns at
+ff_cold, the gap of a normal handover). The arbiter sits inside the loop, so the 80 MHz row is held
+again (1.18 ns at ff_cold, CI run of commit 104196d), and at ss_hot phase 1 turns on 0.30 ns before
+clk falls with 45 % duty against 0.19 ns before the arbiter (ngspice runs of the extracted top).
