@@ -349,8 +349,7 @@ the width at which the arbiter resolves, high and low, and each of those sweeps 
 change of outcome. A gap is the least time from the last gate of one phase within 15 % of vdda of
 its off rail to the first gate of the other leaving it. The figures are from the extracted top in
 the CI run of commit 104196d, and at ss_cold, whose coarse run stopped there on a time step at its
-last point, from ``signoff sim`` of the same bench on commit 16e2d06, which ends the run off the
-time grid.
+last point, from the CI run of commit c1d1a7a, which ends the run off the time grid.
 
 .. list-table:: Single clock pulses on the extracted top
    :header-rows: 1

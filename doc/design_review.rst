@@ -380,7 +380,7 @@ S3) are answered here. The bottom-plate cell has its own work.
        to 10 ns at every corner, 1 ps sweeps across the width at which the arbiter resolves at tt
        and ff_cold, high and low, each of which must straddle a change of outcome, and a short sweep
        that the planted fault tests/faults/uncoupled_arbiter.patch reruns. CI run of commit 104196d
-       (ss_cold's coarse sweep from ``signoff sim`` on commit 16e2d06): no overlap at any corner,
+       (ss_cold's coarse sweep from the CI run of commit c1d1a7a): no overlap at any corner,
        least gap 1.063 ns at ff_cold by the 15 % rule, 1.065 ns in the 1 ps sweeps there. The
        fault overlapped by 0.39 ns at tt and 0.27 ns at ff_cold on the short sweep. A set enable
        taken from the clock alone, tried first as the planted fault on the wired schematic, gave no

@@ -210,12 +210,13 @@ took 47 s of CPU time.
 Whole run
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 104196d, with every row on the extracted netlist,
-took 25 min 41 s of wall time on the 8-core development machine and 180.5 CPU minutes (178.3 min
-user, 2.1 min system), within the budget of 200; a 2-core machine needs about 90 minutes, within
-CI's limit of 120 minutes. The clock pulse bench added 23.9 minutes of runs, its coarse sweep at
+The whole ``.ci/run`` on a clean clone of commit c1d1a7a, with every row on the extracted netlist,
+took 23 min 18 s of wall time on the 8-core development machine and 159.1 CPU minutes (157.1 min
+user, 2.0 min system), within the budget of 200; a 2-core machine needs about 80 minutes, within
+CI's limit of 120 minutes. The run of commit 104196d before it took 25 min 41 s and 180.5 CPU
+minutes. The clock pulse bench added 17.6 minutes of runs, its coarse sweep at
 five corners, four 1 ps sweeps and the short sweep, and the model bench now takes its delays from
-the extracted top, about 1.5 minutes more at each corner. That run stopped on three items that were
+the extracted top, about 1.5 minutes more at each corner. The run of commit 104196d stopped on three items that were
 then mended (doc/failures.rst): the coarse clock-pulse run at ss_cold, two planted faults that no
 longer gave a figure or reached the model. The run of commit a4fe757, before the arbiter, took 16
 min 56 s and 120.6 CPU minutes.
@@ -231,7 +232,7 @@ minutes, each the user time of a ``signoff sim`` call with ``-j 1`` beside one o
 same circuit and stimulus. The fine run took 2.6 CPU minutes at a 10 ps step.
 
 The time of each bench is the sum over its runs, taken from the file times of the run folders of
-the CI run of commit 104196d:
+the CI run of commit c1d1a7a:
 
 .. list-table::
    :header-rows: 1
@@ -242,56 +243,56 @@ the CI run of commit 104196d:
      - Longest run
    * - flip (ss_cold and fs_cold, 100 samples each, 31 supply steps)
      - 200
-     - 48.3
-     - 24 s
-   * - clock_pulses (coarse at five corners, four 1 ps sweeps, short at five corners)
-     - 14
-     - 23.9
-     - 161 s
+     - 44.7
+     - 17 s
    * - phases (10 at 40 MHz, 10 at 80 MHz, 100 mismatch samples, 1 for power)
      - 121
-     - 21.0
-     - 18 s
+     - 19.8
+     - 14 s
+   * - clock_pulses (coarse at five corners, four 1 ps sweeps, short at five corners)
+     - 14
+     - 17.6
+     - 115 s
    * - sampling (tt at both frequencies, ff_cold at 7/64, ss_hot and ss_cold at 31/64)
      - 5
-     - 17.6
-     - 216 s
+     - 14.6
+     - 179 s
    * - powerdown
      - 5
-     - 13.9
-     - 173 s
+     - 12.3
+     - 163 s
    * - function
      - 5
-     - 12.2
-     - 158 s
+     - 10.1
+     - 123 s
    * - powerup (forced latches)
      - 30
-     - 10.6
-     - 30 s
+     - 9.2
+     - 22 s
    * - pulses
      - 5
-     - 8.9
-     - 113 s
+     - 7.3
+     - 92 s
    * - model (delays from the extracted top, the model and the whole circuit at two duties)
      - 5
-     - 6.1
-     - 75 s
+     - 5.2
+     - 65 s
    * - loop (delays and model)
      - 5
-     - 4.7
-     - 63 s
+     - 3.9
+     - 54 s
    * - sampling_dc (tt and ff_cold)
      - 2
-     - 3.9
-     - 120 s
+     - 3.1
+     - 95 s
    * - level_shifter (shifter_rise)
      - 5
      - 0.5
-     - 7 s
+     - 6 s
    * - ron
      - 1
-     - 0.4
-     - 25 s
+     - 0.3
+     - 21 s
 
 Turn-off order
 --------------

@@ -51,8 +51,8 @@ pulses by 1 ps across the width at which the arbiter resolves.
 
 In the CI run of commit 104196d no pulse of any width overlapped the phases at any corner, and no
 pulse started from an unsettled state. The coarse run at ss_cold stopped on a time step at its last
-point there, and its figures come from `signoff sim` of the same bench on commit 16e2d06, which
-ends the run off the time grid. A gap is the least time from the last gate of one phase within 15 %
+point there, and its figures come from the CI run of commit c1d1a7a, which ends the run off the
+time grid. A gap is the least time from the last gate of one phase within 15 %
 of vdda of its off rail to the first gate of the other leaving it.
 
 | corner | coarse sweep, 0.2 to 10 ns: overlaps, least gap | 1 ps sweeps, high and low: least gap | short sweep: overlaps | runts, shortest on time |
@@ -278,8 +278,8 @@ function benches) and prints its figures. The second runs the measurement tests.
 | `make noise` | the .noise check of kT/C at three temperatures |
 | `make signoff` | both sign-off configurations |
 
-`.ci/run` is what CI runs. It ends with the CPU time it used: on a clean clone of commit 104196d it
-took 25 min 41 s on 8 cores and 180.5 CPU minutes, about 90 minutes on 2 cores (doc/timing.rst).
+`.ci/run` is what CI runs. It ends with the CPU time it used: on a clean clone of commit c1d1a7a it
+took 23 min 18 s on 8 cores and 159.1 CPU minutes, about 80 minutes on 2 cores (doc/timing.rst).
 
 ## Sign-off
 
@@ -318,6 +318,8 @@ testbench, reset test and pulse test passing in `make test` and, with each corne
 model and loop benches. The CI run of commit 104196d, whose figures the tables above give, stopped
 on three items that were then mended: the coarse clock-pulse run at ss_cold failed on a time step at
 its last point, the uncoupled arbiter locked up at fs_cold so that its short sweep gave no figure,
-and the schematic shifter fault no longer reached the model (doc/failures.rst). The held-sample stretch rows were printed
+and the schematic shifter fault no longer reached the model (doc/failures.rst). On a clean clone of
+commit c1d1a7a, after those repairs, both configurations ended SIGNOFF PASS with every fault caught
+and 293 tests passed, and every figure of the tables above came out the same. The held-sample stretch rows were printed
 as missed, as stretch rows gate nothing. signoff/pending holds one item, which no row of the
 specification covers: the 12-bit goal of the held sample.
