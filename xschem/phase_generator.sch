@@ -284,7 +284,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1100 1620 0 0 {name=M112 W=0.42 L=0.15 nf=1 mult
 C {devices/lab_pin.sym} 1080 1620 0 0 {name=l340 lab=pd}
 C {devices/lab_pin.sym} 1120 1590 0 1 {name=l341 lab=s1c}
 C {devices/lab_pin.sym} 1120 1650 0 1 {name=l342 lab=vss}
-T {1/0.15 inverter: the inverted buffered clock for the phase 2 set enable} 480 -990 0 0 0.2 0.2 {}
+T {0.5/0.15 and 1/0.15 inverter: the inverted buffered clock for the phase 2 set enable} 480 -990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 -900 0 0 {name=M201 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -900 0 0 {name=l1001 lab=clk_i}
 C {devices/lab_pin.sym} 540 -930 0 1 {name=l1002 lab=vdd}
@@ -360,7 +360,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1570 120 0 0 {name=M218 W=2 L=0.15 nf=1 mult=1 b
 C {devices/lab_pin.sym} 1550 120 0 0 {name=l1052 lab=arbiter2}
 C {devices/lab_pin.sym} 1590 90 0 1 {name=l1053 lab=arbiter1_foot}
 C {devices/lab_pin.sym} 1590 150 0 1 {name=l1054 lab=vss}
-T {1/0.5 hold inverter latches the request on its own gain, apart from the filter} 2200 180 0 0 0.2 0.2 {}
+T {hold inverter, 0.5/0.15 and 1/0.15, latches the request on its own gain, apart from the filter} 2200 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2200 -300 0 0 {name=M219 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=l1055 lab=arbiter1}
 C {devices/lab_pin.sym} 2220 -330 0 1 {name=l1056 lab=vdd}
@@ -454,7 +454,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1570 1020 0 0 {name=M240 W=2 L=0.15 nf=1 mult=1 
 C {devices/lab_pin.sym} 1550 1020 0 0 {name=l1118 lab=arbiter1}
 C {devices/lab_pin.sym} 1590 990 0 1 {name=l1119 lab=arbiter2_foot}
 C {devices/lab_pin.sym} 1590 1050 0 1 {name=l1120 lab=vss}
-T {1/0.5 hold inverter latches the request on its own gain, apart from the filter} 2200 1080 0 0 0.2 0.2 {}
+T {hold inverter, 0.5/0.15 and 1/0.15, latches the request on its own gain, apart from the filter} 2200 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2200 600 0 0 {name=M241 W=1 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l1121 lab=arbiter2}
 C {devices/lab_pin.sym} 2220 570 0 1 {name=l1122 lab=vdd}
