@@ -200,7 +200,7 @@ corners and name the corner, and typ is tt.
      - 0 V to vdda, ss_hot only
      -
      -
-     - 156 ohm
+     - met, limit 300 ohm
      - extracted
    * - Power from both supplies
      - 40 MHz, tt only
@@ -226,6 +226,12 @@ corners and name the corner, and typ is tt.
      - 11.1 ps
      - 21.5 ps, ss_cold
      - model and extracted
+
+The on-resistance row gives no figure. Its bench ramps each pin from -0.1 V to vdda + 0.1 V in
+40 ns and divides the pin voltage less vsamp by the pin current. Part of that current charges the
+switch's own pin-side junction and overlap capacitance and never flows through the channel, so the
+quotient reads below the switch's resistance at DC and would understate the time constant of the
+sampling network.
 
 Mismatch
 --------
@@ -486,8 +492,11 @@ Power-down and power-up
 
 pd high clears both requests at once, whatever state the latches and the clock are in, so both
 switches open after the turn-off path of the loop. It also sets both flip-flops of the release
-synchroniser, so that a release always waits for two rising edges of clk, however short the pd
-pulse was, and request 1 always sets first. The first phase-1 pulse is therefore whole.
+synchroniser, so that a release waits for two rising edges of clk and request 1 always sets first.
+The first phase-1 pulse is therefore whole. This holds for a static pd and for pd pulses of 2 ns
+and longer, which the pulses bench covers. A shorter pulse can fail to clear both requests or to
+set both flip-flops, so that its power-down comes a clock period late or its release follows a
+single rising edge of clk.
 
 .. list-table::
    :header-rows: 1

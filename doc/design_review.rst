@@ -415,6 +415,11 @@ S3) are answered here. The bottom-plate cell has its own work.
        1.83 ns at ff_cold, within 50 ps of the transistor windows of commit ccf062f, and without the
        patch it never overlaps. ``make model-runts`` on commit c1003e9: no overlap and no runt in
        2491 high and 2491 low pulses at any corner, least non-overlap 1.057 ns at ff_cold.
+   * - G10
+     - A pd pulse under 2 ns can fail to clear the requests or set one release flop only.
+     - minor, pd is static
+     - None; the documents limit pd statements to pulses of 2 ns and longer.
+     - pulses bench, 2 and 10 ns.
 
 Minor cases on the arbiter: a metastable moment must delay a phase and never start both, which the
 model cannot show, so the filter holds both grants off while the arbiter nodes are near each other

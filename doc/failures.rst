@@ -255,9 +255,10 @@ pd was released through two flip-flops on rising clk, but en was NOR(pd, q2) and
 flop. A pd pulse that no rising edge carried into q2 was therefore released the moment pd fell. A
 10 ns pulse ending 0.2 ns before a rising edge at ff_cold gave phase 2 for 1.98 ns while clk was
 high, and a pulse that spanned one rising edge was released at once. Each flop's forward and
-feedback inverters are now NOR2 gates with pd, so pd sets q1 and q2 at once and every release waits
-for two rising edges, however short the pulse. The pulses bench covers pulses of 2 ns and 10 ns that
-end around both clock edges.
+feedback inverters are now NOR2 gates with pd, so pd sets q1 and q2 at once and the release of a
+pulse of 2 ns or longer waits for two rising edges. The pulses bench covers pulses of 2 ns and
+10 ns that end around both clock edges. A shorter pulse can still fail to set both flops, and its
+release can then follow a single rising edge.
 
 Forced power-up states that no ramp can reach
 ---------------------------------------------

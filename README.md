@@ -39,8 +39,10 @@ stages and the PMOS-gate buffer two, and the NMOS gate is meant to be the last o
 at turn-off, because the loop senses only the NMOS gate.
 
 pd clears both requests and sets both flip-flops of the release synchroniser at once. Its release
-therefore waits for two rising clk edges however short the pd pulse was, and request 1 always sets
-first.
+therefore waits for two rising clk edges, and request 1 always sets first. This holds for a static
+pd and for pd pulses of 2 ns and longer, which the pulses bench covers. A shorter pulse can fail to
+clear both requests or to set both flip-flops, so that its power-down comes a clock period late or
+its release follows a single rising clk edge.
 
 No clock waveform overlaps the phases. A clock edge that comes while a request is being set either
 lets that request through, to be held until its own gate is seen high, or drops it before its grant
@@ -106,7 +108,7 @@ The flip rows instance the level shifter alone, so they run on its schematic in 
 | gate_skew | at most 300 ps | 86 ps | 129 ps, ss_hot | 92 ps | 140 ps, ss_hot | met |
 | nonoverlap_mismatch_mean | at least 0.6 ns at ff_cold | not run | not run | | 1.18 ns | met |
 | nonoverlap_mismatch_sigma | mean less 4 sigma at least 0.6 ns (stretch) | not run | not run | | 6.0 ps; mean less 4 sigma 1.15 ns | met |
-| ron | at most 300 ohm at ss_hot | | 157 ohm | | 156 ohm | met |
+| ron | at most 300 ohm at ss_hot | | met, no figure | | met, no figure | met |
 | flip_p1n/p1p/p2n/p2p_mean | at most 1.5 V at ss_cold, 3.6 V | | | | 1.137 to 1.139 V (leaf schematic) | met |
 | flip_..._sigma | mean plus 4 sigma at most 1.5 V (stretch, 1.35 V) | | | | 4.1 to 4.9 mV; mean plus 4 sigma 1.159 V | met |
 | power | at most 1 mW at tt | 0.652 mW | | 0.675 mW | | met |
@@ -126,6 +128,11 @@ non-overlap at ff_cold fell from 1.27 ns to 1.18 ns, and the 80 MHz margin at ss
 least non-overlap over 100 mismatch samples at ff_cold had a mean of 1.18 ns and a sigma of 6.0 ps.
 signoff/clockphase_drawn.toml, run in the same `.ci/run`, passed DRC, LVS and extraction of the
 top, and its row drawn_nonoverlap gave 1.60 ns at tt, 2.33 ns at ss_cold and 1.18 ns at ff_cold.
+
+The ron row is met on both netlists, but the table gives no figure for it. Its bench ramps each pin
+from -0.1 V to vdda + 0.1 V in 40 ns and divides the pin voltage less vsamp by the pin current. Part
+of that current charges the switch's own pin-side junction and overlap capacitance and never flows
+through the channel, so the quotient reads below the switch's resistance at DC.
 
 The model agreement compares the real-number model, whose delays come from the extracted top at
 each corner, with the whole extracted circuit at 40 MHz, 45 and 55 % duty (model bench). The
