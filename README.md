@@ -129,10 +129,9 @@ least non-overlap over 100 mismatch samples at ff_cold had a mean of 1.18 ns and
 signoff/clockphase_drawn.toml, run in the same `.ci/run`, passed DRC, LVS and extraction of the
 top, and its row drawn_nonoverlap gave 1.60 ns at tt, 2.33 ns at ss_cold and 1.18 ns at ff_cold.
 
-The ron row is met on both netlists, but the table gives no figure for it. Its bench ramps each pin
-from -0.1 V to vdda + 0.1 V in 40 ns and divides the pin voltage less vsamp by the pin current. Part
-of that current charges the switch's own pin-side junction and overlap capacitance and never flows
-through the channel, so the quotient reads below the switch's resistance at DC.
+The ron row is met on both netlists, but the table gives no figure for it: its bench's ramp reads
+below the switch's resistance at DC, for the reason given under the datasheet's Electrical
+characteristics.
 
 The model agreement compares the real-number model, whose delays come from the extracted top at
 each corner, with the whole extracted circuit at 40 MHz, 45 and 55 % duty (model bench). The
